@@ -1,0 +1,78 @@
+"""Field checks and the three views that every primitive writes."""
+
+import re
+from dataclasses import dataclass, fields
+from pathlib import Path
+
+from remlay import views
+from remlay.geometry import Drawing
+
+NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
+
+
+def need_number(owner, field, value, low, high, step=None):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ValueError(f"{owner}.{field} = {value!r}: must be a number from {low} to {high}")
+    if not low <= value <= high:
+        raise ValueError(f"{owner}.{field} = {value!r}: allowed range is {low} to {high}")
+    if step is not None:
+        steps = value / step
+        if abs(steps - round(steps)) > 1e-6:
+            raise ValueError(f"{owner}.{field} = {value!r}: must be a multiple of {step} "
+                             f"(allowed range {low} to {high})")
+
+
+def need_int(owner, field, value, low, high):
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise ValueError(f"{owner}.{field} = {value!r}: must be a whole number from {low} to {high}")
+    if not low <= value <= high:
+        raise ValueError(f"{owner}.{field} = {value!r}: allowed range is {low} to {high}")
+
+
+def need_choice(owner, field, value, choices):
+    if value not in choices:
+        allowed = ", ".join(repr(choice) for choice in choices)
+        raise ValueError(f"{owner}.{field} = {value!r}: allowed values are {allowed}")
+
+
+def need_name(owner, field, value):
+    if not isinstance(value, str) or not NAME.match(value):
+        raise ValueError(f"{owner}.{field} = {value!r}: must be a SPICE name "
+                         "(a letter or _, then letters, digits or _)")
+
+
+@dataclass(frozen=True)
+class Views:
+    drawing: Drawing
+    ports: list[str]
+    spice: str  # one .subckt
+
+
+class Primitive:
+    """Mixin: a frozen dataclass that builds a drawing, its ports and its subcircuit."""
+
+    def build(self) -> Views:
+        raise NotImplementedError
+
+    def check_names(self):
+        owner = type(self).__name__
+        for item in fields(self):
+            value = getattr(self, item.name)
+            if item.name == "name" or item.name in getattr(self, "NET_FIELDS", ()):
+                need_name(owner, item.name, value)
+
+    def write(self, build_dir: Path, generator: str | None = None) -> dict[str, Path]:
+        """Write build/gds, build/spice and build/lef for this primitive as a cell of its own."""
+        generator = generator or f"remlay.{type(self).__name__}"
+        result = self.build()
+        build_dir = Path(build_dir)
+        paths = {
+            "gds": views.write_gds(result.drawing, build_dir / "gds" / f"{self.name}.gds"),
+            "spice": build_dir / "spice" / f"{self.name}.spice",
+            "lef": build_dir / "lef" / f"{self.name}.lef",
+        }
+        paths["spice"].parent.mkdir(parents=True, exist_ok=True)
+        paths["spice"].write_text(views.header("*", generator) + result.spice)
+        paths["lef"].parent.mkdir(parents=True, exist_ok=True)
+        paths["lef"].write_text(views.lef_text(result.drawing, result.ports, generator))
+        return paths

@@ -1,0 +1,123 @@
+"""Closed tap rings, contacted up to met3."""
+
+from dataclasses import dataclass
+
+from remlay import tech, views
+from remlay.geometry import Box, Drawing, cut_positions, nm, snap
+from remlay.primitives.base import Primitive, Views, need_choice, need_number
+from remlay.route import via
+
+CONTACT = tech.rule("licon.3")
+CONTACT_SPACE = tech.rule("licon.2")
+TAP_END = tech.rule("licon.7")
+MCON = tech.rule("ct.1_a")
+MCON_SPACE = tech.rule("ct.2")
+MET1_END = tech.rule("m1.5")
+IMPLANT = tech.rule("psd.5a")
+WELL_TAP = tech.rule("diff/tap.10")
+WELL_SPACE = tech.rule("nwell.2a")
+WELL_MIN = tech.rule("nwell.1")
+
+
+def frame(outer: Box, inner: Box) -> list[Box]:
+    """Four boxes that cover outer less inner."""
+    return [Box(outer.x0, outer.y0, outer.x1, inner.y0), Box(outer.x0, inner.y1, outer.x1, outer.y1),
+            Box(outer.x0, inner.y0, inner.x0, inner.y1), Box(inner.x1, inner.y0, outer.x1, inner.y1)]
+
+
+def ring(drawing: Drawing, hole: Box, width: int, kind: str, net: str, labels: bool) -> Box:
+    """One contacted tap ring around `hole`; returns its outer edge."""
+    outer = hole.grow(width)
+    sides = frame(outer, hole)
+    for side in sides:
+        drawing.add(tech.TAP, side)
+    implant = tech.PSDM if kind == "p" else tech.NSDM
+    for side in frame(outer.grow(IMPLANT), hole.grow(-IMPLANT)):
+        drawing.add(implant, side)
+    if kind == "n":
+        for side in frame(outer.grow(WELL_TAP), hole.grow(-WELL_TAP)):
+            drawing.add(tech.NWELL, side)
+
+    # contacts along the centre line of each side
+    for side in sides:
+        along_x = side.width >= side.height
+        start, stop = (side.x0, side.x1) if along_x else (side.y0, side.y1)
+        across = (side.y0 + side.y1) // 2 if along_x else (side.x0 + side.x1) // 2
+        across -= across % tech.GRID_NM
+        low = across - CONTACT // 2
+        for position in cut_positions(start, stop, CONTACT, CONTACT_SPACE, TAP_END):
+            box = (Box(position, low, position + CONTACT, low + CONTACT) if along_x
+                   else Box(low, position, low + CONTACT, position + CONTACT))
+            drawing.add(tech.LICON, box)
+        for position in cut_positions(start, stop, MCON, MCON_SPACE, MET1_END):
+            box = (Box(position, low, position + MCON, low + MCON) if along_x
+                   else Box(low, position, low + MCON, position + MCON))
+            drawing.add(tech.MCON, box)
+        drawing.add(tech.LI, side)
+        drawing.add(tech.MET1, side)
+        via(drawing, "met1", "met3", side)
+    for number, side in enumerate(sides):
+        drawing.pin(net, "met3", side, label=labels and number == 0)
+    return outer
+
+
+@dataclass(frozen=True)
+class GuardRing(Primitive):
+    """A p-tap ring in the substrate or an n-tap ring in an n well around a hole at the origin.
+
+    double adds a ring of the other kind outside the first (an n-well ring
+    around a p ring, a p ring around an n ring).
+    """
+
+    name: str
+    kind: str
+    inner_width_um: float
+    inner_height_um: float
+    ring_width_um: float = 0.5
+    double: bool = False
+    net: str = "vss"
+    outer_net: str = "vdd"
+
+    NET_FIELDS = ("net", "outer_net")
+
+    def __post_init__(self):
+        owner = "GuardRing"
+        self.check_names()
+        need_choice(owner, "kind", self.kind, ("p", "n"))
+        need_number(owner, "inner_width_um", self.inner_width_um, 1.0, 2000.0, step=0.005)
+        need_number(owner, "inner_height_um", self.inner_height_um, 1.0, 2000.0, step=0.005)
+        need_number(owner, "ring_width_um", self.ring_width_um, 0.5, 10.0, step=0.005)
+        need_choice(owner, "double", self.double, (False, True))
+        if self.double and self.net == self.outer_net:
+            raise ValueError(f"GuardRing.outer_net = {self.outer_net!r}: must differ from net")
+
+    @property
+    def ports(self) -> list[str]:
+        return [self.net, self.outer_net] if self.double else [self.net]
+
+    @property
+    def hole(self) -> Box:
+        return Box(0, 0, nm(self.inner_width_um), nm(self.inner_height_um))
+
+    def outer_gap(self) -> int:
+        """Space between the first ring and the second."""
+        if self.kind == "p":
+            # the n well of the second ring keeps nwell.2a from any well inside the hole
+            return snap(max(WELL_SPACE - nm(self.ring_width_um), 0) + WELL_TAP + 200)
+        return snap(WELL_TAP + 2 * IMPLANT + tech.rule("nsdm.1"))
+
+    def build(self, labels: bool = True) -> Views:
+        drawing = Drawing.new(self.name)
+        width = nm(self.ring_width_um)
+        outer = ring(drawing, self.hole, width, self.kind, self.net, labels)
+        if self.kind == "n":
+            drawing.add(tech.NWELL, outer.grow(WELL_TAP))
+        if self.double:
+            other = "n" if self.kind == "p" else "p"
+            second = ring(drawing, outer.grow(self.outer_gap()), width, other, self.outer_net, labels)
+            if other == "n" and width + 2 * WELL_TAP < WELL_MIN:
+                raise ValueError(f"GuardRing.ring_width_um = {self.ring_width_um}: n-well ring "
+                                 f"narrower than nwell.1")
+            del second
+        drawing.normalize()
+        return Views(drawing, self.ports, views.subckt(self.name, self.ports, []))

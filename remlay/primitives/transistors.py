@@ -1,0 +1,246 @@
+"""Mos, DifferentialPair and CurrentMirror: finger arrays with their netlists."""
+
+from dataclasses import dataclass
+
+from remlay import views
+from remlay.geometry import Drawing, nm
+from remlay.primitives.base import Primitive, Views, need_choice, need_int, need_number
+from remlay.primitives.fingers import DEVICES, Device, FingerArray, Gate, Row
+
+FINGER_WIDTH = (1.0, 24.0)  # upper end keeps every diffusion within 15 um of a tap (LU.2, LU.3)
+LENGTH = (0.15, 20.0)
+GUARDS = (None, "p", "n")
+
+
+def check_common(owner, self):
+    need_choice(owner, "device", self.device, tuple(DEVICES))
+    need_number(owner, "finger_width_um", self.finger_width_um, *FINGER_WIDTH, step=0.005)
+    need_number(owner, "length_um", self.length_um, *LENGTH, step=0.005)
+    need_int(owner, "dummies", self.dummies, 0, 4)
+    need_choice(owner, "guard", self.guard, GUARDS)
+
+
+def dummy_gates(count: int, net: str) -> tuple[Gate, ...]:
+    return tuple(Gate("dummy", net) for _ in range(count))
+
+
+def with_end_dummies(regions: list[str], gates: list[Gate], dummies: int, body: str) -> Row:
+    """Dummy fingers at both ends, each shorted to the region it sits beside."""
+    left, right = regions[0], regions[-1]
+    regions = [left] * dummies + regions + [right] * dummies
+    gates = list(dummy_gates(dummies, body)) + gates + list(dummy_gates(dummies, body))
+    return regions, gates
+
+
+def unit_row(units: list[str], devices: dict[str, Device], source: str) -> tuple[list[str], list[Gate]]:
+    """Units of two fingers (gate, drain, gate) that share their sources."""
+    regions, gates = [source], []
+    for label in units:
+        device = devices[label]
+        gates += [Gate(label, device.gate), Gate(label, device.gate)]
+        regions += [device.drain, source]
+    return regions, gates
+
+
+def finish(owner, array: FingerArray, devices, ports, name, labels) -> Views:
+    drawing = Drawing.new(name)
+    try:
+        stripes = array.draw(drawing)
+    except ValueError as error:
+        raise ValueError(f"{owner} {name}: {error} (widen finger_width_um or add fingers)") from None
+    for net in ports:
+        for number, stripe in enumerate(stripes.get(net, [])):
+            drawing.pin(net, "met3", stripe, label=labels and number == 0)
+    drawing.normalize()
+    counts = array.netlist_devices(devices)
+    lines = views.device_lines(array.device, array.length, counts, array.body)
+    return Views(drawing, ports, views.subckt(name, ports, lines))
+
+
+@dataclass(frozen=True)
+class Mos(Primitive):
+    """One multi-finger transistor, fingers split evenly over `rows`."""
+
+    name: str
+    device: str
+    finger_width_um: float
+    length_um: float
+    fingers: int
+    rows: int = 1
+    dummies: int = 1
+    drain: str = "d"
+    gate: str = "g"
+    source: str = "s"
+    body: str = "b"
+    guard: str | None = None
+
+    NET_FIELDS = ("drain", "gate", "source", "body")
+
+    def __post_init__(self):
+        owner = "Mos"
+        self.check_names()
+        check_common(owner, self)
+        need_int(owner, "fingers", self.fingers, 1, 2000)
+        need_int(owner, "rows", self.rows, 1, 64)
+        if self.fingers % self.rows:
+            raise ValueError(f"Mos.fingers = {self.fingers}: must split evenly over rows = {self.rows}")
+        if self.drain == self.source:
+            raise ValueError(f"Mos.drain = {self.drain!r}: must differ from source")
+
+    @property
+    def ports(self) -> list[str]:
+        return list(dict.fromkeys([self.drain, self.gate, self.source, self.body]))
+
+    def build(self, labels: bool = True) -> Views:
+        devices = {"M": Device(self.drain, self.gate, self.source)}
+        rows = []
+        for _ in range(self.rows):
+            count = self.fingers // self.rows
+            regions = [self.source if index % 2 == 0 else self.drain for index in range(count + 1)]
+            gates = [Gate("M", self.gate)] * count
+            regions, gates = with_end_dummies(regions, gates, self.dummies, self.body)
+            rows.append(Row(nm(self.finger_width_um), tuple(regions), tuple(gates)))
+        array = FingerArray(self.device, nm(self.length_um), tuple(rows), self.body, self.guard)
+        return finish("Mos", array, devices, self.ports, self.name, labels)
+
+
+PATTERNS = ("common_centroid", "interdigitated")
+
+
+@dataclass(frozen=True)
+class DifferentialPair(Primitive):
+    """Two matched transistors with a common source, in units of two fingers.
+
+    common_centroid alternates ABBA and BAAB from row to row; interdigitated
+    repeats AB on every row. With dummies, every row ends in dummy fingers
+    and a narrow dummy row lies above and below the array.
+    """
+
+    name: str
+    device: str
+    finger_width_um: float
+    length_um: float
+    fingers: int  # per side
+    rows: int = 2
+    pattern: str = "common_centroid"
+    dummies: int = 1
+    dummy_row_width_um: float = 1.0
+    drain_a: str = "da"
+    gate_a: str = "ga"
+    drain_b: str = "db"
+    gate_b: str = "gb"
+    source: str = "s"
+    body: str = "b"
+    guard: str | None = None
+
+    NET_FIELDS = ("drain_a", "gate_a", "drain_b", "gate_b", "source", "body")
+
+    def __post_init__(self):
+        owner = "DifferentialPair"
+        self.check_names()
+        check_common(owner, self)
+        need_int(owner, "fingers", self.fingers, 2, 2000)
+        need_int(owner, "rows", self.rows, 1, 64)
+        need_choice(owner, "pattern", self.pattern, PATTERNS)
+        need_number(owner, "dummy_row_width_um", self.dummy_row_width_um, *FINGER_WIDTH, step=0.005)
+        if self.fingers % (2 * self.rows):
+            raise ValueError(f"DifferentialPair.fingers = {self.fingers}: must be a multiple of "
+                             f"2 x rows = {2 * self.rows} (units of two fingers, equal on every row)")
+        if self.pattern == "common_centroid" and self.rows % 2:
+            raise ValueError(f"DifferentialPair.rows = {self.rows}: common_centroid needs an even "
+                             "number of rows")
+        nets = [self.drain_a, self.drain_b, self.source]
+        if len(set(nets)) != 3 or self.gate_a == self.gate_b:
+            raise ValueError(f"DifferentialPair: drains {self.drain_a}, {self.drain_b}, source "
+                             f"{self.source} and gates {self.gate_a}, {self.gate_b} must differ")
+
+    @property
+    def ports(self) -> list[str]:
+        return list(dict.fromkeys([self.drain_a, self.gate_a, self.drain_b, self.gate_b,
+                                   self.source, self.body]))
+
+    def sequence(self, row: int) -> list[str]:
+        units = self.fingers // 2 // self.rows * 2
+        if self.pattern == "interdigitated":
+            return ["A" if index % 2 == 0 else "B" for index in range(units)]
+        first, second = ("A", "B") if row % 2 == 0 else ("B", "A")
+        return [first if index % 4 in (0, 3) else second for index in range(units)]
+
+    def build(self, labels: bool = True) -> Views:
+        devices = {"A": Device(self.drain_a, self.gate_a, self.source),
+                   "B": Device(self.drain_b, self.gate_b, self.source)}
+        rows = []
+        for row in range(self.rows):
+            regions, gates = unit_row(self.sequence(row), devices, self.source)
+            regions, gates = with_end_dummies(regions, gates, self.dummies, self.body)
+            rows.append(Row(nm(self.finger_width_um), tuple(regions), tuple(gates)))
+        if self.dummies:
+            count = len(rows[0].gates)
+            dummy = Row(nm(self.dummy_row_width_um), (self.source,) * (count + 1),
+                        dummy_gates(count, self.body))
+            rows = [dummy] + rows + [dummy]
+        array = FingerArray(self.device, nm(self.length_um), tuple(rows), self.body, self.guard)
+        return finish("DifferentialPair", array, devices, self.ports, self.name, labels)
+
+
+def interleave(counts: list[int]) -> list[int]:
+    """Spread each device's units evenly along a row (device index per unit)."""
+    total = sum(counts)
+    places = []
+    for device, count in enumerate(counts):
+        places += [((unit + 0.5) * total / count, device) for unit in range(count)]
+    return [device for _, device in sorted(places)]
+
+
+@dataclass(frozen=True)
+class CurrentMirror(Primitive):
+    """A diode-connected reference and outputs in integer ratios, interleaved in units of two fingers."""
+
+    name: str
+    device: str
+    finger_width_um: float
+    length_um: float
+    ratios: tuple[int, ...]  # reference first
+    dummies: int = 1
+    reference: str = "ref"
+    outputs: tuple[str, ...] = ("out",)
+    source: str = "s"
+    body: str = "b"
+    guard: str | None = None
+
+    NET_FIELDS = ("reference", "source", "body")
+
+    def __post_init__(self):
+        owner = "CurrentMirror"
+        self.check_names()
+        check_common(owner, self)
+        if not isinstance(self.ratios, tuple) or len(self.ratios) < 2:
+            raise ValueError(f"CurrentMirror.ratios = {self.ratios!r}: must be a tuple of a reference "
+                             "and at least one output")
+        for index, ratio in enumerate(self.ratios):
+            need_int(owner, f"ratios[{index}]", ratio, 1, 500)
+        if not isinstance(self.outputs, tuple) or len(self.outputs) != len(self.ratios) - 1:
+            raise ValueError(f"CurrentMirror.outputs = {self.outputs!r}: must name "
+                             f"{len(self.ratios) - 1} outputs, one for each ratio after the first")
+        for index, net in enumerate(self.outputs):
+            from remlay.primitives.base import need_name
+            need_name(owner, f"outputs[{index}]", net)
+        nets = [self.reference, *self.outputs, self.source]
+        if len(set(nets)) != len(nets):
+            raise ValueError(f"CurrentMirror: reference, outputs and source must differ, not {nets}")
+
+    @property
+    def ports(self) -> list[str]:
+        return list(dict.fromkeys([self.reference, *self.outputs, self.source, self.body]))
+
+    def build(self, labels: bool = True) -> Views:
+        labels_of = ["R"] + [f"O{index + 1}" for index in range(len(self.outputs))]
+        drains = [self.reference, *self.outputs]
+        devices = {label: Device(drain, self.reference, self.source)
+                   for label, drain in zip(labels_of, drains)}
+        units = [labels_of[index] for index in interleave(list(self.ratios))]
+        regions, gates = unit_row(units, devices, self.source)
+        regions, gates = with_end_dummies(regions, gates, self.dummies, self.body)
+        rows = (Row(nm(self.finger_width_um), tuple(regions), tuple(gates)),)
+        array = FingerArray(self.device, nm(self.length_um), rows, self.body, self.guard)
+        return finish("CurrentMirror", array, devices, self.ports, self.name, labels)

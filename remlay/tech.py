@@ -1,0 +1,199 @@
+"""SKY130 layers and the design rules that the generators draw to.
+
+Every rule carries its name in the kit's KLayout deck (klayout/drc/sky130A_mr.drc)
+or, where that deck has no value for it, in Magic's tech file (magic/sky130A.tech).
+`kit_value` reads a rule back from those files, and the tests compare the two.
+"""
+
+import os
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+DBU_UM = 0.001
+GRID_NM = 5
+
+
+@dataclass(frozen=True)
+class Layer:
+    name: str
+    gds: tuple[int, int]
+
+
+# drawing layers
+DIFF = Layer("diff", (65, 20))
+TAP = Layer("tap", (65, 44))
+NWELL = Layer("nwell", (64, 20))
+POLY = Layer("poly", (66, 20))
+LICON = Layer("licon1", (66, 44))
+NPC = Layer("npc", (95, 20))
+NSDM = Layer("nsdm", (93, 44))
+PSDM = Layer("psdm", (94, 20))
+LI = Layer("li1", (67, 20))
+MCON = Layer("mcon", (67, 44))
+MET1 = Layer("met1", (68, 20))
+VIA1 = Layer("via", (68, 44))
+MET2 = Layer("met2", (69, 20))
+VIA2 = Layer("via2", (69, 44))
+MET3 = Layer("met3", (70, 20))
+VIA3 = Layer("via3", (70, 44))
+MET4 = Layer("met4", (71, 20))
+
+# label and pin purposes
+LABEL = {"li1": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+PIN = {"li1": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
+
+# Guard mark: our own marker, on a layer that no kit deck or Magic style reads.
+# Datatype 0 asks for a p-tap ring in the substrate, datatype 1 for an n-tap ring
+# in an n well. A device primitive draws it over its devices; GuardRing never does.
+GUARD_MARK_P = Layer("guard_mark_p", (250, 0))
+GUARD_MARK_N = Layer("guard_mark_n", (250, 1))
+GUARD_MARKS = {"p": GUARD_MARK_P, "n": GUARD_MARK_N}
+
+ROUTING = ("li1", "met1", "met2", "met3", "met4")
+METAL = {"li1": LI, "met1": MET1, "met2": MET2, "met3": MET3, "met4": MET4}
+
+
+@dataclass(frozen=True)
+class Rule:
+    name: str
+    value_um: float
+    source: str  # "klayout" or "magic"
+    about: str
+
+    @property
+    def nm(self) -> int:
+        return round(self.value_um * 1000)
+
+
+_RULES = [
+    # diffusion and tap
+    Rule("difftap.1", 0.15, "klayout", "diff and tap width"),
+    Rule("difftap.3", 0.27, "klayout", "diff and tap spacing"),
+    Rule("diff/tap.8", 0.18, "magic", "n-well enclosure of p-diffusion"),
+    Rule("diff/tap.9", 0.34, "magic", "n-diffusion spacing to n-well"),
+    Rule("diff/tap.10", 0.18, "magic", "n-well enclosure of n-tap"),
+    Rule("diff/tap.11", 0.13, "magic", "p-tap spacing to n-well"),
+    Rule("nwell.1", 0.84, "klayout", "n-well width"),
+    Rule("nwell.2a", 1.27, "klayout", "n-well spacing"),
+    # implants
+    Rule("nsdm.1", 0.38, "klayout", "nsdm spacing"),
+    Rule("nsdm.2", 0.38, "klayout", "nsdm width"),
+    Rule("psd.5a", 0.125, "magic", "implant enclosure of diffusion across a butted junction"),
+    # poly
+    Rule("poly.1a", 0.15, "klayout", "poly width"),
+    Rule("poly.2", 0.21, "klayout", "poly spacing"),
+    Rule("poly.4", 0.075, "magic", "field poly spacing to diffusion"),
+    Rule("poly.7", 0.25, "magic", "diffusion overhang of gate"),
+    Rule("poly.8", 0.13, "magic", "poly overhang of gate"),
+    Rule("npc.1", 0.27, "klayout", "npc width"),
+    Rule("npc.2", 0.27, "klayout", "npc spacing"),
+    # licon
+    Rule("licon.3", 0.17, "klayout", "licon width"),
+    Rule("licon.2", 0.17, "klayout", "licon spacing"),
+    Rule("licon.4", 0.09, "klayout", "diffusion licon spacing to npc"),
+    Rule("licon.5a", 0.04, "magic", "diffusion enclosure of licon"),
+    Rule("licon.5c", 0.06, "magic", "diffusion enclosure of licon, one direction"),
+    Rule("licon.7", 0.12, "magic", "tap enclosure of licon, one direction"),
+    Rule("licon.8", 0.05, "magic", "poly enclosure of licon"),
+    Rule("licon.8a", 0.08, "magic", "poly enclosure of licon, one direction"),
+    Rule("licon.9 + psdm.5a", 0.235, "magic", "poly licon spacing to p-diffusion"),
+    Rule("licon.11", 0.055, "magic", "diffusion licon spacing to gate"),
+    Rule("licon.14", 0.19, "magic", "poly licon spacing to diffusion"),
+    # local interconnect
+    Rule("li.1", 0.17, "klayout", "li1 width"),
+    Rule("li.3", 0.17, "klayout", "li1 spacing"),
+    Rule("li.5", 0.08, "klayout", "li1 enclosure of licon, one direction"),
+    Rule("li.6", 0.0561, "klayout", "li1 area (um2)"),
+    # mcon and met1
+    Rule("ct.1_a", 0.17, "klayout", "mcon width"),
+    Rule("ct.2", 0.19, "klayout", "mcon spacing"),
+    Rule("m1.1", 0.14, "klayout", "met1 width"),
+    Rule("m1.2", 0.14, "klayout", "met1 spacing"),
+    Rule("m1.3ab", 0.28, "klayout", "met1 spacing beside metal wider than 3 um"),
+    Rule("791_m1.4", 0.03, "klayout", "met1 enclosure of mcon"),
+    Rule("m1.5", 0.06, "klayout", "met1 enclosure of mcon, one direction"),
+    Rule("m1.6", 0.083, "klayout", "met1 area (um2)"),
+    # via and met2
+    Rule("via.1a_a", 0.15, "klayout", "via width"),
+    Rule("via.2", 0.17, "klayout", "via spacing"),
+    Rule("via.4a", 0.055, "klayout", "met1 enclosure of via"),
+    Rule("via.5a", 0.085, "klayout", "met1 enclosure of via, one direction"),
+    Rule("m2.1", 0.14, "klayout", "met2 width"),
+    Rule("m2.2", 0.14, "klayout", "met2 spacing"),
+    Rule("m2.3ab", 0.28, "klayout", "met2 spacing beside metal wider than 3 um"),
+    Rule("m2.4", 0.055, "klayout", "met2 enclosure of via"),
+    Rule("m2.5", 0.085, "klayout", "met2 enclosure of via, one direction"),
+    Rule("m2.6", 0.0676, "klayout", "met2 area (um2)"),
+    # via2 and met3
+    Rule("via2.1a_a", 0.2, "klayout", "via2 width"),
+    Rule("via2.2", 0.2, "klayout", "via2 spacing"),
+    Rule("via2.4", 0.04, "klayout", "met2 enclosure of via2"),
+    Rule("via2.5", 0.085, "klayout", "met2 enclosure of via2, one direction"),
+    Rule("m3.1", 0.3, "klayout", "met3 width"),
+    Rule("m3.2", 0.3, "klayout", "met3 spacing"),
+    Rule("m3.3cd", 0.4, "klayout", "met3 spacing beside metal wider than 3 um"),
+    Rule("m3.4", 0.065, "klayout", "met3 enclosure of via2"),
+    Rule("m3.6", 0.24, "klayout", "met3 area (um2)"),
+    # via3 and met4
+    Rule("via3.1_a", 0.2, "klayout", "via3 width"),
+    Rule("via3.2", 0.2, "klayout", "via3 spacing"),
+    Rule("via3.4", 0.06, "klayout", "met3 enclosure of via3"),
+    Rule("via3.5", 0.09, "klayout", "met3 enclosure of via3, one direction"),
+    Rule("m4.1", 0.3, "klayout", "met4 width"),
+    Rule("m4.2", 0.3, "klayout", "met4 spacing"),
+    Rule("m4.3", 0.065, "klayout", "met4 enclosure of via3"),
+    Rule("m4.5ab", 0.4, "klayout", "met4 spacing beside metal wider than 3 um"),
+]
+
+RULES = {rule.name: rule for rule in _RULES}
+
+
+def rule(name: str) -> int:
+    """A rule's value in nm."""
+    try:
+        return RULES[name].nm
+    except KeyError:
+        raise KeyError(f"no rule {name!r} in remlay.tech") from None
+
+
+# reading the kit
+
+def pdk_root() -> Path:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuntimeError("PDK_ROOT is not set; the kit's decks and models live there")
+    return Path(root) / os.environ.get("PDK", "sky130A")
+
+
+def klayout_deck() -> Path:
+    return pdk_root() / "libs.tech/klayout/drc/sky130A_mr.drc"
+
+
+def magic_tech() -> Path:
+    return pdk_root() / "libs.tech/magic/sky130A.tech"
+
+
+def kit_value(rule_name: str, source: str) -> float:
+    """Read a rule's value (um, or um2 for areas) from the kit's deck or tech file."""
+    if source == "klayout":
+        text = klayout_deck().read_text()
+        pattern = r'output\("' + re.escape(rule_name) + r'",\s*"[^"]*?:\s*([0-9.]+)\s*um'
+        found = re.search(pattern, text)
+        if not found:
+            raise LookupError(f"rule {rule_name} has no value in {klayout_deck()}")
+        return float(found.group(1))
+    if source == "magic":
+        lines = magic_tech().read_text().splitlines()
+        tag = f"({rule_name})"
+        for index, line in enumerate(lines):
+            if tag not in line or "%d" not in line:
+                continue
+            # the value is the last integer before the message, on this line or the one above
+            for candidate in (line, lines[index - 1]):
+                head = candidate.split('"')[0]
+                numbers = re.findall(r"\s(\d+)(?=\s|$)", head)
+                if numbers:
+                    return int(numbers[-1]) / 1000
+        raise LookupError(f"rule {rule_name} has no value in {magic_tech()}")
+    raise ValueError(f"source must be 'klayout' or 'magic', not {source!r}")
