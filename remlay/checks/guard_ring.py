@@ -76,7 +76,7 @@ def check(path, cell: str, expect: int) -> Result:
     failed = sum(not group.passed for group in groups)
     if failed:
         problems.append(f"{failed} of {len(groups)} groups without a closed, contacted ring")
-    return Result(not problems, ", ".join(problems), groups)
+    return Result(not problems, "; ".join(problems), groups)
 
 
 # reading the file
@@ -123,7 +123,10 @@ def _check_cell(layout: db.Layout, top: db.Cell) -> list[GroupResult]:
 
     results = []
     for kind, mark in tech.GUARD_MARKS.items():
-        groups = sorted(_region(layout, top, mark).merged().each(), key=lambda group: (group.bbox().left, group.bbox().bottom))
+        groups = sorted(
+            _region(layout, top, mark).merged().each(),
+            key=lambda group: (group.bbox().left, group.bbox().bottom),
+        )
         ring_polygons = list(rings[kind].each())
         for group in groups:
             results.append(_check_group(kind, group, ring_polygons, drawn, layout.dbu))
@@ -166,10 +169,12 @@ def _contact_fault(ring: db.Polygon, hole: db.Polygon, drawn: dict, dbu: float) 
             stretch, start = _longest_stretch(origin, along, length, outward, centres, reach)
             # Half a database unit of slack absorbs rounding on slanted sides.
             if stretch > limit + 0.5:
-                x_um = (origin[0] + along[0] * start) * dbu
-                y_um = (origin[1] + along[1] * start) * dbu
+                ends = [
+                    f"({(origin[0] + along[0] * position) * dbu:.3f}, {(origin[1] + along[1] * position) * dbu:.3f})"
+                    for position in (start, start + stretch)
+                ]
                 return (
-                    f"ring side has {stretch * dbu:.3f} um without {name} from ({x_um:.3f}, {y_um:.3f}) um"
+                    f"{stretch * dbu:.3f} um of ring without {name} between {ends[0]} and {ends[1]} um"
                     f" (at most {MAX_GAP_UM:.3f} um)"
                 )
     return None

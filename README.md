@@ -1,0 +1,67 @@
+# remlay
+
+remlay is a Python library of typed layout primitives for the SKY130 process,
+and the calorimeter front-end channel that we build with it. A primitive is one
+frozen dataclass whose fields are its parameters. The same object writes its
+SPICE subcircuit, its GDS layout (drawn with klayout.db) and its LEF abstract,
+so the netlist and the layout cannot disagree on a size.
+
+| Primitive | Draws |
+|---|---|
+| `Mos` | a multi-finger `nfet_01v8` or `pfet_01v8`, fingers split over rows, with end dummies |
+| `DifferentialPair` | two transistors with a common source, 2-D common centroid (ABBA/BAAB) or interdigitated, with dummy fingers and dummy rows |
+| `CurrentMirror` | a diode-connected reference and outputs in integer ratios, interleaved, with dummies |
+| `GuardRing` | a closed, contacted p-tap ring or n-tap ring in an n well, single or double |
+
+Transistor primitives are drawn as rows of fingers with the gates contacted at
+both ends, tap strips between the rows, met2 tracks along the rows and met3
+stripes across them. A primitive that is meant to sit in a guard ring draws a
+guard mark (GDS layer 250, datatype 0 for a p ring and 1 for an n ring) over its
+devices. The ring itself is always a separate `GuardRing`.
+
+The channel is a fully differential, line-terminating charge preamplifier with
+a CR-(RC)^2 shaper. The cells built so far are the A0 input array
+(`pa_input_array`) and its tail bias (`pa_tail_mirror`). `doc/` holds the design
+notes and the design review.
+
+## Set-up
+
+On a fresh machine of the project's kind (Debian with the SKY130 kit under
+`$PDK_ROOT`, Magic, Netgen, KLayout and ngspice):
+
+    make          # installs the Python packages, then builds every view into build/
+    make test     # unit tests, then the whole sign-off
+
+`.ci/run` does the same from a clean clone, installing any missing Debian
+package first.
+
+## Tools
+
+| Tool | Use |
+|---|---|
+| `signoff` | the project's sign-off: DRC (KLayout deck and Magic full rules), LVS, extraction, LEF, benches over corners and faults |
+| Magic, Netgen, KLayout, ngspice | called by `signoff` |
+| Python 3.11 with `klayout`, `numpy`, `pytest` | the library, its checks and its tests (installed by `make`) |
+
+`signoff` is needed to sign off, and it must be installed on the machine. Only a
+run of `signoff run signoff/channel_hg50.toml` whose last line is `SIGNOFF PASS`
+is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
+`signoff/pending` with its reason and best figure.
+
+Every Python package the project imports is served by PyPI. The plan names
+no package that is not served, so none is replaced.
+
+## Layout of the repository
+
+| Path | Holds |
+|---|---|
+| `remlay/` | `tech.py` (layers and rule values with their kit rule names), `geometry.py`, `route.py`, `views.py`, `block.py`, `primitives/`, `checks/` |
+| `blocks/` | the cells of the channel, and `blocks.build`, which writes every view |
+| `benches/` | ngspice decks run by `signoff` |
+| `signoff/` | the configuration, the copy of the locked limits, and `pending` |
+| `tests/` | pytest; `tests/cases/` holds inputs we write, `tests/faults/` the planted faults |
+| `views/` | committed SPICE and LEF views, checked against the build by `signoff` |
+| `doc/` | design notes and `design_review.rst` |
+
+Generated files (`views/`) name their generator in their first line. Refresh them
+with `make committed-views` after a change to a cell.
