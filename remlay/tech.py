@@ -2,7 +2,9 @@
 
 Every rule carries its name in the kit's KLayout deck (klayout/drc/sky130A_mr.drc)
 or, where that deck has no value for it, in Magic's tech file (magic/sky130A.tech).
-`kit_value` reads a rule back from those files, and the tests compare the two.
+The NPC margin around poly contacts has no rule name; it is the grow that Magic
+applies when it writes NPC. `kit_value` reads a rule back from those files, and the
+tests compare the two.
 """
 
 import os
@@ -58,7 +60,7 @@ METAL = {"li1": LI, "met1": MET1, "met2": MET2, "met3": MET3, "met4": MET4}
 class Rule:
     name: str
     value_um: float
-    source: str  # "klayout" or "magic"
+    source: str  # "klayout", "magic" (DRC rule) or "magic-gds" (a layer's grow in Magic's GDS output)
     about: str
 
     @property
@@ -88,6 +90,7 @@ _RULES = [
     Rule("poly.8", 0.13, "magic", "poly overhang of gate"),
     Rule("npc.1", 0.27, "klayout", "npc width"),
     Rule("npc.2", 0.27, "klayout", "npc spacing"),
+    Rule("NPC", 0.1, "magic-gds", "npc grown around a poly licon in Magic's GDS output"),
     # licon
     Rule("licon.3", 0.17, "klayout", "licon width"),
     Rule("licon.2", 0.17, "klayout", "licon spacing"),
@@ -196,4 +199,11 @@ def kit_value(rule_name: str, source: str) -> float:
                 if numbers:
                     return int(numbers[-1]) / 1000
         raise LookupError(f"rule {rule_name} has no value in {magic_tech()}")
-    raise ValueError(f"source must be 'klayout' or 'magic', not {source!r}")
+    if source == "magic-gds":
+        # the first grow in the cifoutput rule that makes this layer from poly contacts
+        found = re.search(r"^\s*layer\s+" + re.escape(rule_name) + r"\s+pc\s*\n(?:.*\n){0,3}?\s*grow\s+(\d+)",
+                          magic_tech().read_text(), re.M)
+        if not found:
+            raise LookupError(f"layer {rule_name} has no grow in {magic_tech()}")
+        return int(found.group(1)) / 1000
+    raise ValueError(f"source must be 'klayout', 'magic' or 'magic-gds', not {source!r}")

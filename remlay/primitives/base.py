@@ -29,6 +29,21 @@ def need_int(owner, field, value, low, high):
         raise ValueError(f"{owner}.{field} = {value!r}: allowed range is {low} to {high}")
 
 
+def need_bool(owner, field, value):
+    if not isinstance(value, bool):
+        raise ValueError(f"{owner}.{field} = {value!r}: allowed values are False, True")
+
+
+def need_distinct(owner, named):
+    """named: (field, net) pairs that must all differ; the later field of a repeat is named."""
+    seen = {}
+    for field, net in named:
+        if net in seen:
+            raise ValueError(f"{owner}.{field} = {net!r}: repeats {owner}.{seen[net]}; "
+                             "these nets must differ")
+        seen[net] = field
+
+
 def need_choice(owner, field, value, choices):
     if value not in choices:
         allowed = ", ".join(repr(choice) for choice in choices)

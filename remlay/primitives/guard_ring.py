@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 from remlay import tech, views
 from remlay.geometry import Box, Drawing, cut_positions, nm, snap
-from remlay.primitives.base import Primitive, Views, need_choice, need_number
+from remlay.primitives.base import Primitive, Views, need_bool, need_choice, need_number
 from remlay.route import via
 
 CONTACT = tech.rule("licon.3")
@@ -87,7 +87,7 @@ class GuardRing(Primitive):
         need_number(owner, "inner_width_um", self.inner_width_um, 1.0, 2000.0, step=0.005)
         need_number(owner, "inner_height_um", self.inner_height_um, 1.0, 2000.0, step=0.005)
         need_number(owner, "ring_width_um", self.ring_width_um, 0.5, 10.0, step=0.005)
-        need_choice(owner, "double", self.double, (False, True))
+        need_bool(owner, "double", self.double)
         if self.double and self.net == self.outer_net:
             raise ValueError(f"GuardRing.outer_net = {self.outer_net!r}: must differ from net")
 

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 from remlay import views
 from remlay.geometry import Drawing, nm
-from remlay.primitives.base import Primitive, Views, need_choice, need_int, need_number
+from remlay.primitives.base import Primitive, Views, need_choice, need_distinct, need_int, need_name, need_number
 from remlay.primitives.fingers import DEVICES, Device, FingerArray, Gate, Row
 
 FINGER_WIDTH = (1.0, 24.0)  # upper end keeps every diffusion within 15 um of a tap (LU.2, LU.3)
@@ -149,10 +149,9 @@ class DifferentialPair(Primitive):
         if self.pattern == "common_centroid" and self.rows % 2:
             raise ValueError(f"DifferentialPair.rows = {self.rows}: common_centroid needs an even "
                              "number of rows")
-        nets = [self.drain_a, self.drain_b, self.source]
-        if len(set(nets)) != 3 or self.gate_a == self.gate_b:
-            raise ValueError(f"DifferentialPair: drains {self.drain_a}, {self.drain_b}, source "
-                             f"{self.source} and gates {self.gate_a}, {self.gate_b} must differ")
+        need_distinct("DifferentialPair", [("drain_a", self.drain_a), ("drain_b", self.drain_b),
+                                           ("source", self.source)])
+        need_distinct("DifferentialPair", [("gate_a", self.gate_a), ("gate_b", self.gate_b)])
 
     @property
     def ports(self) -> list[str]:
@@ -223,11 +222,10 @@ class CurrentMirror(Primitive):
             raise ValueError(f"CurrentMirror.outputs = {self.outputs!r}: must name "
                              f"{len(self.ratios) - 1} outputs, one for each ratio after the first")
         for index, net in enumerate(self.outputs):
-            from remlay.primitives.base import need_name
             need_name(owner, f"outputs[{index}]", net)
-        nets = [self.reference, *self.outputs, self.source]
-        if len(set(nets)) != len(nets):
-            raise ValueError(f"CurrentMirror: reference, outputs and source must differ, not {nets}")
+        need_distinct(owner, [("reference", self.reference),
+                              *((f"outputs[{index}]", net) for index, net in enumerate(self.outputs)),
+                              ("source", self.source)])
 
     @property
     def ports(self) -> list[str]:

@@ -1,0 +1,290 @@
+Design review
+=============
+
+The HG channel is a line-terminating charge preamplifier with an active 50 ohm
+input and a CR-(RC)^2 shaper, drawn with remlay's primitives and delivered in
+six release steps (the architecture, section Release plan). The first plan of
+the channel was checked for failing cases and came back with eleven findings
+(the design review of the first plan). Every fix below is now part of the
+architecture. Each row names the test or run that covers the finding and the
+step that delivers it. Only the step 1 items exist today, and every row marked
+planned is still to be built.
+
+Findings of the first plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 24 10 30 23 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Step
+   * - 1
+     - The core's common-mode gain was about 0.4 of its differential gain, which
+       turns the asymmetric feedback positive. Rin leaves 45 to 55 ohm once
+       abs(Acm) passes 0.45, and the channel latches at Acm = 5.
+     - blocks every row
+     - A1 is a tail-coupled pair, A0's outputs carry a wideband common-mode
+       load, and the closed-loop abs(Acm) is held below 0.2 from 0.1 to 10 MHz
+       (the architecture, section Preamplifier).
+     - AC run of the core with ``in`` and ``vn`` driven together. The loop
+       bench prints the common-mode margin beside the differential one.
+     - planned, step 3
+   * - 2
+     - In the extracted preamplifier the A1 drains, Miller capacitors, feedback
+       network and pin are one net, so no loop probe can be placed.
+     - blocks the loop rows
+     - Separate pins ``a1_p``, ``a1_n`` and ``fb_p``, ``fb_n``, joined by
+       straps in the channel top. Tian probes go there.
+     - Loop bench on the extracted cells, compared once with the overshoot of
+       the closed-loop step response.
+     - planned, step 3
+   * - 3
+     - At 1 mA per shaper OTA the GBW is 70 to 110 MHz, and the peaking time
+       reaches 50 to 54 ns at tt and 48 to 52 ns at ss_hot with the trim at its
+       floor.
+     - blocks peaking_time
+     - Each OTA reaches 300 MHz at tt and 250 MHz at ss_hot, unity-gain
+       stable, at about 3 mA (the architecture, section Shaper).
+     - Pulse run of the shaper alone at ss_hot with the trim at its floor
+       (40 ns or less), and the peaking_time rows.
+     - planned, step 4
+   * - 4
+     - With a fixed 2.5 mA tail, halving the input devices cut gm by only 8 to
+       12 %, and the ENI moved from 85 to 87 nA at tt.
+     - blocks the fault gate
+     - The generator sets the A0 bias from the input width at a fixed current
+       density, so the patch halves the current too. If the finished design
+       stays under 120 nA with the patch, the entry is kept and the miss is
+       listed as pending with both figures.
+     - ``.noise`` with the patch at ss_hot, and the fault entry for the halved
+       input width.
+     - planned, step 5
+   * - 5
+     - The budget left out the kit's nfet flicker noise. One 3000 um inverter
+       at 2.5 mA gives 1.10 nV/sqrt(Hz) at 1 MHz, so the ENI is about 95 nA at
+       tt and 113 nA at ss_hot.
+     - margin 35 nA down to 7 nA
+     - A0 is sized from a ``.noise`` sweep of one inverter (current, width,
+       length) under the headroom limit at ss, 0 C. The budget is held at
+       ss_hot with a 15 % margin (the architecture, section Budgets).
+     - Partly by the first bench ``benches/a0.sp`` (operating point and noise
+       of the input array). The split by device group within 15 % of the
+       budget comes with the noise bench.
+     - step 1 in part, rest planned, steps 3 and 5
+   * - 6
+     - Once the feedback saturates, the detector current charges Cd through
+       Rf1, and ``in`` passes 1.95 V for triangles above about 5 mA.
+     - device damage
+     - Clamp diodes at ``in`` sized for 10 mA with ``vdd`` on or off, and the
+       locked stress row at 10 mA. Diodes to the rails do not hold, so the
+       clamp follows case 3 of the second reading below.
+     - Stress bench at 0.8, 2, 6 and 10 mA.
+     - planned, step 3
+   * - 7
+     - Every bench ran at constant supplies, so the thin-oxide check would
+       read only 1.89 V. With ``vdd3`` up first, A1's outputs and ``in`` could
+       float toward 3.465 V.
+     - check passes unjudged
+     - The thin-oxide voltage is a locked row on a stress bench with power-up
+       in both orders and the overload. The bench prints no figure when a run
+       is missing.
+     - The thin_oxide_voltage row at every corner, and a unit test with a
+       deleted run.
+     - planned, step 3
+   * - 8
+     - The guard-ring check passed with no mark, and a patch that removed the
+       ring together with its mark passed as well.
+     - blocks the fault gate
+     - The device primitive draws the mark and the ring is drawn apart. The
+       check fails when a cell has fewer marked groups than its block
+       declares, and on a missing or unreadable file.
+     - The guard-ring check ``remlay/checks/guard_ring.py`` with its tests
+       ``tests/test_guard_ring.py``, and the fault entry
+       ``removed_guard_ring``.
+     - step 1
+   * - 9
+     - Fifty-four runs on the extracted channel, each with a 16-code AC sweep
+       and four trim transients, came to 150 to 600 CPU-minutes, about 80 % of
+       it trim.
+     - blocks CI
+     - ``rtrim`` from two AC points and one check, ``ttrim`` in at most three
+       short transients or one AC run, trims only where a figure depends on
+       them, ``"c"`` extraction for the shaper cells, trnoise at tt only, and a
+       2-core projection from the step times in the CI log.
+     - Timing one zin and one pulse run on the extracted cells when they first
+       exist.
+     - planned, steps 3 and 4
+   * - 10
+     - The loop margin depends on the detector: 71 degrees at 330 pF, 54 at
+       100 pF, 40 at 47 pF and 8 with the input open.
+     - open input oscillates
+     - The channel is specified for 100 pF or more, every bench and trim keeps
+       Cd in place, a locked row holds the margin at 100 pF, and the open input
+       is a known limit. A cable between detector and ``in`` reopens this,
+       see case 2 below.
+     - Loop bench at ``cd`` = 100 pF.
+     - planned, step 3
+   * - 11
+     - Trimming k holds Rin but leaves Rt following Rf1, so 80 uA gives 0.83 V
+       at ff_cold and 1.19 V at ss_hot. The output then comes within 0.22 V of
+       ``vdd`` at ss_hot.
+     - INL margin at ss_hot
+     - The full scale is given per corner, and the shaper output swings 0.65 V
+       per side around 0.9 V at 1.71 V.
+     - Linearity bench at ss_hot, printing the peak of each side.
+     - planned, steps 4 and 5
+
+Second reading
+--------------
+
+A second reading of the plan turned up four more cases. None of the parts
+they concern is built yet, so each one ends in a rule that the part must
+follow when it is designed and benched.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 24 22 38
+
+   * - Case
+     - What held
+     - Study result
+     - Rule for the part
+   * - A trim searched at every corner hides drift (case 1).
+     - Trim bits are static levels at the pins, and the search keeps the
+       run's mismatch sample, as production trim does.
+     - None run. From the plan's tempco alone, Rf1 and so Rin move by +2.9 %
+       from 27 to 85 C once the code is fixed.
+     - The ``rtrim`` and ``ttrim`` searches run at 27 C with nominal supplies
+       and ``iref``, keeping the corner's process, passive corner and mismatch
+       sample. The codes are then held while the figures are measured at the
+       corner's own temperature and supplies. Steps 3 and 4.
+   * - Loop stability with a 50 ohm line between the detector and ``in``
+       (case 2).
+     - The feedback-factor model and the limit of 100 pF or more. A detector
+       wired straight to ``in`` keeps beta_in low above 10 MHz.
+     - With a lossless 5 ns line and 330 pF, the impedance at ``in`` peaks at
+       55.5 and 152.0 MHz, and beta_in (Cin left out) is 1.00 at both against
+       0.07 at 30 MHz, so the input looks open at the crossover. This is an
+       AC scratch run without kit models (/tmp/clamp/line.sp).
+     - A loop-margin row of its own, with low-loss 50 ohm lines of several
+       lengths between ``in`` and detectors of 100 and 330 pF. The
+       compensation must hold it, or the line length becomes a stated limit.
+       Step 3.
+   * - Rail clamp diodes cannot keep thin-oxide gates below 1.95 V (case 3).
+     - A 10 mA clamp with ``vdd`` on or off, with its capacitance and leakage
+       in every bench.
+     - Rail diodes put 2.27 to 2.31 V on the input nfet and 2.61 to 2.68 V on
+       the pfet. Two-diode strings stay at or below 1.89 V (see the study
+       below).
+     - Two diodes in series from ``in`` to vss and two from ``vdd`` to ``in``.
+       The stress bench drives both current polarities with ``vdd`` on and
+       off, and reads the clamp's leakage at ``vcm`` at ss_hot and its drop at
+       ff_cold. Step 3.
+   * - No load is defined on ``hg_p`` and ``hg_n`` (case 4).
+     - The shaper's swing at 1.71 V and its common mode of 0.9 V are given.
+     - None run.
+     - The pin table states the largest load per side. Every bench puts it on
+       ``hg`` through one shared include, and the second OTA's loop margin is
+       checked with and without it. Steps 4 and 5.
+
+Input clamp study
+-----------------
+
+The study deck ``doc/studies/clamp_case.sp`` puts the kit's diodes on ``in``
+with Cd = 330 pF to vss and Rf1 = 500 ohm to an ideal 1.1 V source, which
+stands for the saturated feedback node. A 10 mA triangle (1 ns rise, 450 ns
+fall) is driven into ``in`` and then out of it. Two clamps are compared at
+100 and 1000 um2 per diode:
+
+- rail: one ``diode_pd2nw_05v5`` from ``in`` to ``vdd`` and one
+  ``diode_pw2nd_05v5`` from vss to ``in``;
+- strings: two ``diode_pd2nw_05v5`` in series from ``in`` to vss and two from
+  ``vdd`` to ``in``, each in its own nwell.
+
+``vdd`` is 1.89 V, or off in two ways: held at 0 V through 1 ohm, or
+floating on its 1 nF decoupling. The input nfet's source is taken at 0.5 V
+with ``vdd`` up and at vss with it off, and the pfet's source at ``vdd``. The
+figures are from a scratch run at tt, 27 C (``ngspice -b clamp_case.sp`` in
+/tmp/clamp/final, ngspice-45, 3.7 s). This is a study, not a signed-off bench.
+
+Each cell gives the extreme of ``in`` and the largest gate-to-source voltage
+of the input devices.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clamp
+     - Area (um2)
+     - vdd 1.89 V, +10 mA
+     - vdd 1.89 V, -10 mA
+     - vdd at 0 V, +10 mA
+     - vdd floating, +10 mA
+   * - rail
+     - 100
+     - 2.81 V, nfet 2.31 V
+     - -0.79 V, pfet 2.68 V
+     - 0.97 V, 0.97 V
+     - 2.60 V, nfet 2.60 V
+   * - rail
+     - 1000
+     - 2.77 V, nfet 2.27 V
+     - -0.72 V, pfet 2.61 V
+     - 0.91 V, 0.91 V
+     - 2.60 V, nfet 2.60 V
+   * - strings
+     - 100
+     - 1.89 V, nfet 1.39 V
+     - 0.01 V, pfet 1.88 V
+     - 1.89 V, 1.89 V
+     - 1.89 V, nfet 1.89 V
+   * - strings
+     - 1000
+     - 1.79 V, nfet 1.29 V
+     - 0.11 V, pfet 1.78 V
+     - 1.79 V, 1.79 V
+     - 1.79 V, nfet 1.79 V
+
+With ``vdd`` off and the current drawn out of ``in``, ``in`` reaches -0.72 to
+-0.82 V with either clamp and no gate sees more than 1.76 V. With ``vdd``
+floating, the rail clamp charges the decoupling to 1.77 V (100 um2) and 1.82 V
+(1000 um2).
+
+The strings keep every gate below 1.95 V, but at 100 um2 the margin is only
+63 mV. Since a diode's drop rises as it cools, the margin must be shown at
+ff_cold, so 1000 um2 per diode is the starting size. They cost leakage at the
+input's operating point, which the rail clamp does not (``vdd`` at 1.89 V).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clamp
+     - Area (um2)
+     - Leakage at ``in`` = 1.1 V
+     - Leakage at ``in`` = 1.25 V
+   * - rail
+     - 100 and 1000
+     - below 0.01 uA
+     - below 0.01 uA
+   * - strings
+     - 100
+     - 0.13 uA
+     - 1.09 uA
+   * - strings
+     - 1000
+     - 0.47 uA
+     - 3.89 uA
+
+Three things about the deck need to be known before its figures are reused.
+The kit's diode series resistance comes out below 1e-11 ohm, which leaves the
+currents unresolved and stalls the transients, so every diode is given
+100 ohm um2 (1 ohm at 100 um2). Each added ohm in the clamp path raises the
+clamped voltage by about 7 mV. The well junction of the string's middle node
+on the ``vdd`` side is left out because it stops the vdd-off transients.
+With it, ``in`` could only swing less far negative.
+Finally, the p+/nwell diode model has no vertical pnp to the substrate, so the
+stress bench must show that the strings' leakage and drop still hold with it.

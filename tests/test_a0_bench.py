@@ -1,0 +1,99 @@
+"""benches/a0.sp on the schematic views, assembled the way signoff assembles a run."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+DECK = ROOT / "benches" / "a0.sp"
+CELLS = [ROOT / "views" / "spice" / "pa_input_array.spice", ROOT / "views" / "spice" / "pa_tail_mirror.spice"]
+FIGURES = ["vcm_v", "tail_v", "itail_ma", "en_1mhz_nv", "en_3mhz_nv", "en_10mhz_nv"]
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+
+
+def cells_text() -> str:
+    return "\n".join(path.read_text() for path in CELLS)
+
+
+def run(folder: Path, deck_text: str | None = None, cells: str | None = None):
+    pdk = os.environ.get("PDK_ROOT")
+    assert pdk, "PDK_ROOT must be set to run the bench"
+    body = (deck_text or DECK.read_text()).split("\n")[1:]
+    (folder / "cells.spice").write_text(cells if cells is not None else cells_text())
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    text = "\n".join(["* a0 test", f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice tt", ".temp 27",
+                      ".include cells.spice",
+                      *[line for line in body if line.strip().lower() != ".end"],
+                      ".param vdd=1.8", ".param iref=1e-05", ".end", ""])
+    (folder / "run.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                          timeout=300, env=dict(os.environ, SPICE_USERINIT_DIR=str(folder),
+                                                OMP_NUM_THREADS="1"))
+    log = done.stdout + done.stderr
+    values = {name: float(value)
+              for name, value in re.findall(r"(?m)^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", log)}
+    return values, log, done.returncode
+
+
+def with_sweep(start: float, stop: float) -> str:
+    text = DECK.read_text()
+    assert "dc vvn 0.5 1.6 5m" in text
+    return text.replace("dc vvn 0.5 1.6 5m", f"dc vvn {start:.4f} {stop:.4f} 5m")
+
+
+@pytest.fixture(scope="module")
+def nominal(tmp_path_factory):
+    return run(tmp_path_factory.mktemp("nominal"))
+
+
+def test_prints_every_figure(nominal):
+    values, log, code = nominal
+    assert code == 0 and "rror" not in log
+    assert set(FIGURES) <= set(values)
+    assert 1.0 < values["vcm_v"] < 1.2 and 0.3 < values["tail_v"] < 0.6
+    assert 4 < values["itail_ma"] < 5.5
+    assert values["en_1mhz_nv"] > values["en_3mhz_nv"] > values["en_10mhz_nv"] > 0
+
+
+@pytest.mark.parametrize("start, stop, found", [
+    (None, -0.01, False), (None, +0.01, True), (+0.01, None, False), (-0.01, None, True)])
+def test_sweep_ending_just_past_the_crossing(tmp_path, nominal, start, stop, found):
+    vcm = nominal[0]["vcm_v"]
+    low = 0.5 if start is None else vcm + start
+    high = 1.6 if stop is None else vcm + stop
+    values, log, _ = run(tmp_path, with_sweep(low, high))
+    if found:
+        assert set(FIGURES) <= set(values)
+        assert abs(values["vcm_v"] - vcm) < 1e-3
+    else:
+        assert "failed" in log
+        assert not set(FIGURES) & set(values)
+
+
+def test_unequal_inverters_in_both_orders(tmp_path, nominal):
+    found = []
+    for device in ("XA0", "XB1"):
+        folder = tmp_path / device
+        folder.mkdir()
+        # widen one pfet of the pair by 10 %
+        text, count = re.subn(rf"(?m)^({device} \S+ \S+ vdd vdd sky130_fd_pr__pfet_01v8 .* m=)160$",
+                              r"\g<1>176", cells_text())
+        assert count == 1
+        found.append(run(folder, cells=text)[0])
+    assert all(one["vcm_v"] > nominal[0]["vcm_v"] + 0.002 for one in found)
+    assert abs(found[0]["vcm_v"] - found[1]["vcm_v"]) < 1e-4
+    assert abs(found[0]["tail_v"] - found[1]["tail_v"]) < 1e-4
+
+
+def test_missing_cell_fails(tmp_path):
+    values, log, code = run(tmp_path, cells="* no cells\n")
+    assert code != 0 or "rror" in log
+    assert not set(FIGURES) & set(values)
+
+
+def test_garbled_measure_fails(tmp_path):
+    values, _, _ = run(tmp_path, DECK.read_text().replace("meas dc vcm_v when", "meas dc vcm_v whenn"))
+    assert not set(FIGURES[3:]) & set(values)
