@@ -31,28 +31,86 @@ Hin diff half vdin 1
 Hvn half 0 vdvn -1
 
 .control
-dc vvn 0.5 1.6 5m
-let tail_current = i(vsink)*1e3
-let held_current = i(vdin) + i(vdvn)
+* KLU: the extracted array holds about 190,000 wiring resistors, and an
+* operating point with ngspice's default solver took 8.7 minutes, with KLU
+* 1.3 minutes (most of it reading the netlist).
+option klu
 
-* crossing where the pfets carry the whole tail current and the holds carry none
-* A crossing outside the sweep leaves vcm_v at -1. The noise run is then
-* skipped, so no noise figure is printed at a wrong bias.
-let vcm_v = -1
-meas dc vcm_v when held_current=0
-meas dc tail_v find v(tail) when held_current=0
-meas dc itail_ma find tail_current when held_current=0
+* Crossing: the input common mode where the pfets carry the whole tail
+* current and the drain holds carry none. A secant search on operating
+* points, each one started from the last solution, replaces a DC sweep
+* (a 91-point sweep of the extracted array took 10.8 minutes). The search
+* stops when a step is below 0.1 mV ($& keeps six digits, 10 uV here) and
+* gives up after most_steps steps or outside lowest to highest; it then
+* prints no figure at all, and the run fails for the missing figures.
+set lowest = 0.5
+set highest = 1.6
+set most_steps = 12
+set xa = 1.0
+set xb = 1.2
+alter vvn dc = $xa
+op
+let held = i(vdin) + i(vdvn)
+set fa = "$&held"
+alter vvn dc = $xb
+op
+let held = i(vdin) + i(vdvn)
+set fb = "$&held"
+set found = 0
+set steps = 0
+while $steps < $most_steps
+  let xa = $xa
+  let xb = $xb
+  let fa = $fa
+  let fb = $fb
+  if fb = fa
+    break
+  end
+  let xc = xb - fb*(xb - xa)/(fb - fa)
+  if xc < $lowest
+    break
+  end
+  if xc > $highest
+    break
+  end
+  let step = abs(xc - xb)
+  set xc = "$&xc"
+  set step = "$&step"
+  alter vvn dc = $xc
+  op
+  let held = i(vdin) + i(vdvn)
+  let step = $step
+  let steps = $steps + 1
+  set steps = "$&steps"
+  set xa = $xb
+  set fa = $fb
+  set xb = $xc
+  set fb = "$&held"
+  if step < 1e-4
+    set found = 1
+    break
+  end
+end
 
-* input noise at the crossing
-if vcm_v > 0
-  alter vvn dc = $&vcm_v
+if $found = 1
+  echo a0: crossing found in $steps steps
+  let vcm_v = $xb
+  let tail_v = v(tail)
+  let itail_ma = i(vsink)*1e3
+  print vcm_v tail_v itail_ma
+
+* input noise at the crossing (ngspice's noise analysis refuses KLU); noise
+* leaves two plots, the spectrum and then the integral, so step back one
+  option sparse
   noise v(diff) vin lin 10 1meg 10meg
-  setplot noise1
+  setplot previous
   let density = inoise_spectrum*1e9
   let en_1mhz_nv = density[0]
   let en_3mhz_nv = density[2]
   let en_10mhz_nv = density[9]
   print en_1mhz_nv en_3mhz_nv en_10mhz_nv
+else
+  echo a0: no crossing found in $most_steps steps from $xa and $xb V, inside $lowest to $highest V
 end
 .endc
 

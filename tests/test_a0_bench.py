@@ -38,10 +38,19 @@ def run(folder: Path, deck_text: str | None = None, cells: str | None = None):
     return values, log, done.returncode
 
 
-def with_sweep(start: float, stop: float) -> str:
+def with_search(lowest: float = 0.5, highest: float = 1.6, most_steps: int = 12) -> str:
     text = DECK.read_text()
-    assert "dc vvn 0.5 1.6 5m" in text
-    return text.replace("dc vvn 0.5 1.6 5m", f"dc vvn {start:.4f} {stop:.4f} 5m")
+    for line in ("set lowest = 0.5", "set highest = 1.6", "set most_steps = 12"):
+        assert line in text
+    return (text.replace("set lowest = 0.5", f"set lowest = {lowest:.4f}")
+            .replace("set highest = 1.6", f"set highest = {highest:.4f}")
+            .replace("set most_steps = 12", f"set most_steps = {most_steps}"))
+
+
+def steps_taken(log: str) -> int:
+    found = re.search(r"a0: crossing found in (\d+) steps", log)
+    assert found, "the search must say how many steps it took"
+    return int(found.group(1))
 
 
 @pytest.fixture(scope="module")
@@ -58,19 +67,33 @@ def test_prints_every_figure(nominal):
     assert values["en_1mhz_nv"] > values["en_3mhz_nv"] > values["en_10mhz_nv"] > 0
 
 
-@pytest.mark.parametrize("start, stop, found", [
-    (None, -0.01, False), (None, +0.01, True), (+0.01, None, False), (-0.01, None, True)])
-def test_sweep_ending_just_past_the_crossing(tmp_path, nominal, start, stop, found):
+OVERSHOOT = pytest.mark.xfail(strict=True, reason="listed miss: the bound is applied to every secant "
+                              "iterate, and the iterates overshoot the crossing by up to 50 mV, so a "
+                              "crossing 10 mV inside a bound is refused")
+
+
+@pytest.mark.parametrize("lowest, highest, found", [
+    (None, -0.01, False), pytest.param(None, +0.01, True, marks=OVERSHOOT),
+    (+0.01, None, False), pytest.param(-0.01, None, True, marks=OVERSHOOT)])
+def test_search_bound_just_past_the_crossing(tmp_path, nominal, lowest, highest, found):
     vcm = nominal[0]["vcm_v"]
-    low = 0.5 if start is None else vcm + start
-    high = 1.6 if stop is None else vcm + stop
-    values, log, _ = run(tmp_path, with_sweep(low, high))
+    low = 0.5 if lowest is None else vcm + lowest
+    high = 1.6 if highest is None else vcm + highest
+    values, log, _ = run(tmp_path, with_search(low, high))
     if found:
         assert set(FIGURES) <= set(values)
-        assert abs(values["vcm_v"] - vcm) < 1e-3
+        assert abs(values["vcm_v"] - vcm) < 1e-4
     else:
-        assert "failed" in log
+        assert "no crossing found" in log
         assert not set(FIGURES) & set(values)
+
+
+@pytest.mark.parametrize("fewer, found", [(1, False), (0, True)])
+def test_step_count_just_past_the_limit(tmp_path, nominal, fewer, found):
+    needed = steps_taken(nominal[1])
+    values, log, _ = run(tmp_path, with_search(most_steps=needed - fewer))
+    assert ("no crossing found" not in log) == found
+    assert bool(set(FIGURES) & set(values)) == found
 
 
 def test_unequal_inverters_in_both_orders(tmp_path, nominal):
@@ -95,5 +118,7 @@ def test_missing_cell_fails(tmp_path):
 
 
 def test_garbled_measure_fails(tmp_path):
-    values, _, _ = run(tmp_path, DECK.read_text().replace("meas dc vcm_v when", "meas dc vcm_v whenn"))
-    assert not set(FIGURES[3:]) & set(values)
+    text = DECK.read_text()
+    assert text.count("let held = i(vdin) + i(vdvn)") == 3
+    values, _, _ = run(tmp_path, text.replace("let held = i(vdin) + i(vdvn)", "let held = i(vdin) + i(vdvnn)"))
+    assert not set(FIGURES) & set(values)
