@@ -9,7 +9,7 @@ Iref iref 0 {iref}
 Xmirror iref vbn vdd 0 pa_tail_mirror
 
 * inputs
-* The signal source sits on top of the reference, so one DC sweep moves both
+* The signal source sits on top of the reference, so setting vvn moves both
 * inputs and .noise drives the signal input alone.
 Vvn vn 0 1.1
 Vin in vn 0 ac 1

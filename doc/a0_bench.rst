@@ -3,7 +3,8 @@ A0 input array bench
 
 The A0 input stage is two CMOS inverters, one on ``in`` and one on ``vn``.
 Each has a 3000 um ``pfet_01v8`` from ``vdd`` and a 3000 um ``nfet_01v8``
-whose source is the shared tail node (150 fingers of 20 um, L = 0.15 um). The
+whose source is the shared tail node (drawn as 160 fingers of 18.75 um, L = 0.15 um; the stand-ins of
+S1 to S5 had 150 fingers of 20 um). The
 tail is an nfet of 150 fingers of 10/0.5 um, biased by ``pa_tail_mirror``: a
 1:10 pfet mirror turns ``iref`` (10 uA) into 100 uA for a 3-finger nfet
 diode, and the tail copies that diode 50 times, so it should carry 5 mA.
@@ -22,11 +23,16 @@ leaves the two sides equal room. The result depends on this level through
 DIBL. With the drains at 0.7 V and 1.1 V instead of 0.9 V, the crossing at
 tt moves to 1.135 V and 1.085 V, about -0.13 V per volt (run S3).
 
-Both inputs are swept together from 0.5 to 1.6 V in 5 mV steps. The
-crossing ``vcm`` is where the sum of the two held currents is zero, which
-keeps it the common-mode point when a mismatch sample makes the inverters
-differ. A 1 mV step moves the result by less than 0.1 mV. The tail current
-is read through a zero-volt source in the array's ``vss``.
+The crossing ``vcm`` is where the sum of the two held currents is zero,
+which keeps it the common-mode point when a mismatch sample makes the
+inverters differ. Both inputs move together, and a secant search on
+operating points finds the crossing. It starts from 1.0 and 1.2 V, and each
+operating point starts from the last solution. The search stops when a step
+falls below 0.1 mV, and it took 7 steps at tt on the schematic views (S7).
+The first runs used a DC sweep from 0.5 to 1.6 V in 5 mV steps. On the
+extraction with wiring resistance, 91 points of that sweep took 10.8 minutes
+(S6), so the sweep was replaced. The tail current is read through a
+zero-volt source in the array's ``vss``.
 
 For the noise, the signal source sits on top of the reference source, so the
 signal input is driven and ``vn`` stays at ``vcm``. The output is the
@@ -35,9 +41,12 @@ voltage sources at 1 V/A, so ``inoise_spectrum`` is the input noise of the
 whole pair. The common-mode noise of the tail and the mirror cancels in that
 difference.
 
-A crossing outside the sweep makes the three measures fail. The deck then
-skips the noise run, and signoff fails the run because ``vcm_v`` is used
-again after its measure failed. No figure is printed at a wrong bias.
+The search gives up after 12 steps, or when a step would leave 0.5 to
+1.6 V. The deck then prints no figure at all, and signoff fails the run for
+the missing figures. No figure is printed at a wrong bias. The bound applies
+to every step and not only to the crossing. Steps overshoot by up to 50 mV,
+so a crossing within about 50 mV of a bound can be refused. A test holds
+this case as a listed miss.
 
 +-----------------+----------+-----------------------------------------------+
 | Figure          | Unit     | Meaning                                       |
@@ -83,6 +92,16 @@ S4
 S5
   The S1 decks run by ngspice with a stand-in of one instance per finger
   (775 transistors, as Magic extracts them), for the CPU time.
+S6
+  ngspice-45 on one core at tt, on the netlists that ``signoff run
+  signoff/channel_hg50.toml --only pex`` wrote while ``pa_input_array`` had
+  ``parasitics = "rc"`` (193,929 wiring resistors). It ran one operating
+  point with the default solver and one with KLU, then a 91-point DC sweep
+  with KLU, and finally an earlier form of the present ``benches/a0.sp``.
+  That form differed only in its stopping step, 10 uV instead of 0.1 mV.
+S7
+  The present ``benches/a0.sp`` on the committed schematic views at tt, run
+  the way ``tests/test_a0_bench.py`` runs it.
 
 Results at the corners
 ----------------------
@@ -199,10 +218,54 @@ diode sitting at 0.74 V while the tail sits at 0.2 V, so biasing the diode at
 the tail's drain voltage in the mirror would remove most of it. The bench
 depends on no size and measures whichever is drawn.
 
+Signed-off run
+--------------
+
+S8 is ``.ci/run`` on a fresh clone of commit 9e8fac9 beside the checkout,
+which ends with ``signoff run signoff/channel_hg50.toml`` and
+``pa_input_array`` extracted with capacitance only. It printed:
+
++------------------------+-----------+-------+-------+--------+
+| Corner                 | tail (V)  | en 1M | en 3M | en 10M |
++========================+===========+=======+=======+========+
+| tt                     | 0.4335    | 1.610 | 1.130 | 0.852  |
++------------------------+-----------+-------+-------+--------+
+| ss_hot                 | 0.4082    | 1.689 | 1.233 | 0.982  |
++------------------------+-----------+-------+-------+--------+
+| ff_cold                | 0.5588    | 1.671 | 1.139 | 0.819  |
++------------------------+-----------+-------+-------+--------+
+
+The tail row (at least 0.15 V) is met at every corner. The noise stretch
+rows are missed at every corner, except the 10 MHz row at ff_cold. These figures agree with the
+schematic views to every printed digit at tt (S7). With capacitance only, every
+node that carries extracted capacitance is either held by an ideal source
+or common to both inverters. So the capacitance-only extraction cannot show
+a layout effect in this bench, and the run with wiring resistance below is
+the one that does.
+
+Extracted netlist with wiring resistance
+----------------------------------------
+
+At tt on the extraction with wiring resistance (S6), the bench printed
+``vcm`` 1.108 V, tail 0.433 V, ``itail``
+4.54 mA and 1.67, 1.22 and 0.967 nV/rtHz at 1, 3 and 10 MHz. On the
+schematic views (S7) it prints 1.110 V, 0.434 V, 4.77 mA and 1.61, 1.13 and
+0.852 nV/rtHz. The operating point barely moves. The wiring takes 5 % off the
+tail current and adds 13 % to the noise at 10 MHz. Which wires cause it, such
+as the gate poly or the vss rails under the tail, has not been found yet.
+
+That run took 14.7 minutes of CPU, against 3.6 s for S7. The operating
+points with KLU take about a minute, most of it spent reading the netlist.
+``.noise`` refuses KLU and runs with Sparse 1.3, and that takes most of the
+time. One operating point with Sparse 1.3 alone took 8.7 minutes (S6). Until a
+run fits the CI time, ``pa_input_array`` is signed off with
+capacitance only (``parasitics = "c"``), which leaves these two losses
+out of its figures.
+
 CPU time
 --------
 
-One run is a 221-point DC sweep and ten ``.noise`` points. On the stand-ins
+The first runs used a 221-point DC sweep and ten ``.noise`` points. On the stand-ins
 with ``m`` it takes 0.2 s of CPU per corner, and on the per-finger stand-in
 (775 transistors) 5 to 7 s per corner on one core (S5). The extracted cells
 will have about as many transistors, plus their wiring.

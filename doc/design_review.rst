@@ -170,7 +170,8 @@ follow when it is designed and benched.
      - With a lossless 5 ns line and 330 pF, the impedance at ``in`` peaks at
        55.5 and 152.0 MHz, and beta_in (Cin left out) is 1.00 at both against
        0.07 at 30 MHz, so the input looks open at the crossover. This is an
-       AC scratch run without kit models (/tmp/clamp/line.sp).
+       AC scratch run without kit models. Its deck was not kept, so the
+       figures wait for the step 3 row.
      - A loop-margin row of its own, with low-loss 50 ohm lines of several
        lengths between ``in`` and detectors of 100 and 330 pF. The
        compensation must hold it, or the line length becomes a stated limit.
@@ -209,8 +210,8 @@ fall) is driven into ``in`` and then out of it. Two clamps are compared at
 ``vdd`` is 1.89 V, or off in two ways: held at 0 V through 1 ohm, or
 floating on its 1 nF decoupling. The input nfet's source is taken at 0.5 V
 with ``vdd`` up and at vss with it off, and the pfet's source at ``vdd``. The
-figures are from a scratch run at tt, 27 C (``ngspice -b clamp_case.sp`` in
-/tmp/clamp/final, ngspice-45, 3.7 s). This is a study, not a signed-off bench.
+figures are from a scratch run at tt, 27 C (``ngspice -b clamp_case.sp`` in a
+scratch folder that no longer exists, ngspice-45, 3.7 s). This is a study, not a signed-off bench.
 
 Each cell gives the extreme of ``in`` and the largest gate-to-source voltage
 of the input devices.

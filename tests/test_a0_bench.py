@@ -7,6 +7,8 @@ from pathlib import Path
 
 import pytest
 
+from remlay import tech
+
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "a0.sp"
 CELLS = [ROOT / "views" / "spice" / "pa_input_array.spice", ROOT / "views" / "spice" / "pa_tail_mirror.spice"]
@@ -19,12 +21,10 @@ def cells_text() -> str:
 
 
 def run(folder: Path, deck_text: str | None = None, cells: str | None = None):
-    pdk = os.environ.get("PDK_ROOT")
-    assert pdk, "PDK_ROOT must be set to run the bench"
     body = (deck_text or DECK.read_text()).split("\n")[1:]
     (folder / "cells.spice").write_text(cells if cells is not None else cells_text())
     (folder / ".spiceinit").write_text(SPICEINIT)
-    text = "\n".join(["* a0 test", f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice tt", ".temp 27",
+    text = "\n".join(["* a0 test", f".lib {tech.pdk_root()}/libs.tech/combined/sky130.lib.spice tt", ".temp 27",
                       ".include cells.spice",
                       *[line for line in body if line.strip().lower() != ".end"],
                       ".param vdd=1.8", ".param iref=1e-05", ".end", ""])

@@ -149,9 +149,9 @@ class DifferentialPair(Primitive):
         if self.pattern == "common_centroid" and self.rows % 2:
             raise ValueError(f"DifferentialPair.rows = {self.rows}: common_centroid needs an even "
                              "number of rows")
-        need_distinct("DifferentialPair", [("drain_a", self.drain_a), ("drain_b", self.drain_b),
-                                           ("source", self.source)])
-        need_distinct("DifferentialPair", [("gate_a", self.gate_a), ("gate_b", self.gate_b)])
+        need_distinct(owner, [("drain_a", self.drain_a), ("drain_b", self.drain_b),
+                              ("source", self.source)])
+        need_distinct(owner, [("gate_a", self.gate_a), ("gate_b", self.gate_b)])
 
     @property
     def ports(self) -> list[str]:
