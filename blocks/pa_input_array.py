@@ -10,7 +10,7 @@ PORTS = ["in", "vn", "d_in", "d_vn", "tail", "vbn", "vdd", "vss"]
 GUARDED_GROUPS = 3  # nfet pair, pfet pair and tail each draw a guard mark
 
 
-def build(size: A0Size = A0Size(), guard_ring: bool = True) -> Block:
+def build(size: A0Size = A0Size()) -> Block:
     common = dict(finger_width_um=size.finger_width_um, length_um=size.length_um,
                   fingers=size.fingers, rows=size.rows, pattern="common_centroid", guard="p")
     pfets = DifferentialPair(f"{NAME}_p", "pfet_01v8", drain_a="d_in", gate_a="in", drain_b="d_vn",
@@ -26,7 +26,6 @@ def build(size: A0Size = A0Size(), guard_ring: bool = True) -> Block:
         ("pn", nfets, nfets.ports),
         ("tail", tail, tail.ports),
     ])
-    if guard_ring:
-        block.guard("p", double=True, net="vss", outer_net="vdd")
+    block.guard("p", double=True, net="vss", outer_net="vdd")
     block.straps()
     return block

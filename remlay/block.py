@@ -5,19 +5,22 @@ from pathlib import Path
 
 from remlay import tech, views
 from remlay.geometry import Box, Drawing, cut_positions
-from remlay.primitives.base import Views
+from remlay.primitives.base import NAME, Views
 from remlay.primitives.guard_ring import GuardRing
 from remlay.route import via
 
 STRAP = 1200
 STRAP_SPACE = 800
+STRAP_MARGIN = 1000  # from the band's ends to the first and last strap
 GAP = 2000  # between neighbouring primitives
 RING_CLEARANCE = 1500  # from the primitives to the inside of a ring
+INTERNAL = "n_"
 
 
 @dataclass
 class Placed:
     instance: str
+    primitive: object
     views: Views
     dx: int
     dy: int
@@ -34,43 +37,143 @@ class Placed:
 
 @dataclass
 class Block:
+    """A cell of primitives in one row, an optional guard ring, and met4 straps for every net.
+
+    Call row() once with every primitive, then guard() if the row needs a ring,
+    then straps(), then write(). `ports` are the block's pins in netlist order.
+    A net that is not a port must start with "n_"; it is wired like a port but
+    gets no pin. Each call checks what it can and raises ValueError before
+    anything is drawn or written, so a block never writes a wrong or partial view.
+
+    Example:
+        block = Block("bias", ["iref", "vbn", "vdd", "vss"])
+        block.row([("mp", mirror, mirror.ports), ("mn", diode, diode.ports)])
+        block.straps()
+        block.write("build", "blocks.bias")
+    """
+
     name: str
     ports: list[str]
     placed: list[Placed] = field(default_factory=list)
     rings: list[tuple[GuardRing, Views, int, int]] = field(default_factory=list)
+    strapped: list[str] = field(default_factory=list)
 
     def __post_init__(self):
+        if not isinstance(self.name, str) or not NAME.match(self.name):
+            raise ValueError(f"Block.name = {self.name!r}: must be a SPICE name "
+                             "(a letter or _, then letters, digits or _)")
+        self.ports = list(self.ports)
+        for port in self.ports:
+            if not isinstance(port, str) or not NAME.match(port):
+                raise ValueError(f"Block {self.name}: port {port!r} must be a SPICE name")
+        repeated = sorted({port for port in self.ports if self.ports.count(port) > 1})
+        if repeated:
+            raise ValueError(f"Block {self.name}: port(s) {', '.join(repeated)} listed twice")
         self.drawing = Drawing.new(self.name)
+        self.cells: dict[str, tuple[object, Views]] = {}
 
-    def row(self, items: list[tuple[str, object, list[str]]]) -> None:
-        """Place primitives left to right, bottoms aligned; each is (instance, primitive, nets)."""
+    # placement
+
+    def row(self, items) -> None:
+        """Place primitives left to right, bottoms aligned; each item is (instance, primitive, nets)."""
+        if self.placed:
+            raise ValueError(f"Block {self.name}: row() was called already; a block holds one row, "
+                             "so put every primitive into that one call")
+        if self.strapped:
+            raise ValueError(f"Block {self.name}: row() after straps(); place primitives first")
+        items = list(items)
+        if not items:
+            raise ValueError(f"Block {self.name}: row() needs at least one (instance, primitive, nets)")
+
+        # check every item before anything is drawn
+        instances = set()
+        cells = {name: primitive for name, (primitive, _) in self.cells.items()}
+        for item in items:
+            if not isinstance(item, tuple) or len(item) != 3:
+                raise ValueError(f"Block {self.name}: row item {item!r} must be (instance, primitive, nets)")
+            instance, primitive, connections = item
+            if not isinstance(instance, str) or not NAME.match(instance):
+                raise ValueError(f"Block {self.name}: instance name {instance!r} must be a SPICE name")
+            if instance in instances:
+                raise ValueError(f"Block {self.name}: instance name {instance!r} is used twice; "
+                                 "give each placement its own name")
+            instances.add(instance)
+            if not hasattr(primitive, "build") or not hasattr(primitive, "ports"):
+                raise ValueError(f"Block {self.name}: {instance} is {primitive!r}, not a remlay primitive")
+            name = primitive.name
+            if name == self.name:
+                raise ValueError(f"Block {self.name}: primitive {name!r} of {instance} has the block's "
+                                 "own name; rename the primitive")
+            if name in cells and cells[name] != primitive:
+                raise ValueError(f"Block {self.name}: two different primitives are named {name!r} "
+                                 f"({cells[name]!r} and {primitive!r}); give each parameter set "
+                                 "its own name")
+            cells[name] = primitive
+            connections = list(connections)
+            if len(connections) != len(primitive.ports):
+                raise ValueError(f"Block {self.name}: {instance} has ports {primitive.ports}, "
+                                 f"given nets {connections}")
+            unknown = [net for net in connections
+                       if not isinstance(net, str) or (net not in self.ports and not self._internal(net))]
+            if unknown:
+                raise ValueError(f"Block {self.name}: {instance} connects to {unknown}, which are not "
+                                 f"ports of {self.name}; add them to the ports, or name an internal "
+                                 f"net {INTERNAL}...")
+
         x = 0
         for instance, primitive, connections in items:
-            result = primitive.build(labels=False)
-            if len(connections) != len(result.ports):
-                raise ValueError(f"{instance} has ports {result.ports}, given {connections}")
-            unknown = [net for net in connections if net not in self.ports and not net.startswith("n_")]
-            if unknown:
-                raise ValueError(f"{instance} connects to {unknown}, which are not ports of {self.name}")
-            self._merge(result)
-            self.placed.append(Placed(instance, result, x, 0, list(connections)))
+            result = self._views(primitive)
+            self.placed.append(Placed(instance, primitive, result, x, 0, list(connections)))
             self.drawing.place(result.drawing, x, 0)
             x += result.drawing.bbox().width + GAP
 
-    def _merge(self, result: Views) -> None:
+    @staticmethod
+    def _internal(net: str) -> bool:
+        return net.startswith(INTERNAL) and NAME.match(net) is not None
+
+    def _views(self, primitive) -> Views:
+        """The primitive's views, drawn once per name into this block's layout."""
+        if primitive.name in self.cells:
+            return self.cells[primitive.name][1]
+        result = primitive.build(labels=False)
         # every primitive draws into a layout of its own; copy its cell into ours
         source = result.drawing
         target = self.drawing.layout.create_cell(source.name)
         target.copy_tree(source.cell)
         source.layout = self.drawing.layout
         source.cell = target
+        self.cells[primitive.name] = (primitive, result)
+        return result
 
-    def guard(self, kind: str, double: bool, net: str, outer_net: str = "vdd") -> None:
+    def guard(self, kind: str, double: bool, net: str, outer_net: str | None = None,
+              ring_width_um: float = 0.5) -> None:
+        """A GuardRing around the row, RING_CLEARANCE nm clear of every primitive.
+
+        kind, double and ring_width_um are as in GuardRing; net and outer_net must be
+        ports or internal nets. outer_net defaults to vdd for an outer n ring and vss
+        for an outer p ring.
+        """
+        if not self.placed:
+            raise ValueError(f"Block {self.name}: guard() before row(); place the primitives first, "
+                             "since the ring is sized around them")
+        if self.strapped:
+            raise ValueError(f"Block {self.name}: guard() after straps(); call guard() first so that "
+                             "the straps reach the ring")
+        if self.rings:
+            raise ValueError(f"Block {self.name}: guard() was called already; a block has one ring, "
+                             "use double=True for a second one around it")
+        ring_name = f"{self.name}_ring"
+        if ring_name in self.cells:
+            raise ValueError(f"Block {self.name}: a primitive is named {ring_name!r}, the name of the "
+                             "block's ring; rename the primitive")
         inside = self.inner_box().grow(RING_CLEARANCE)
-        ring = GuardRing(f"{self.name}_ring", kind, inside.width / 1000, inside.height / 1000,
-                         double=double, net=net, outer_net=outer_net)
-        result = ring.build(labels=False)
-        self._merge(result)
+        ring = GuardRing(ring_name, kind, inside.width / 1000, inside.height / 1000,
+                         ring_width_um=ring_width_um, double=double, net=net, outer_net=outer_net)
+        for ring_net in ring.ports:
+            if ring_net not in self.ports and not self._internal(ring_net):
+                raise ValueError(f"Block {self.name}: ring net {ring_net!r} is not a port of {self.name}; "
+                                 f"add it to the ports, or name an internal net {INTERNAL}...")
+        result = self._views(ring)
         # the ring cell was normalized: its hole starts one ring (or two) in from the origin
         hole_offset = self._hole_offset(ring)
         dx, dy = inside.x0 - hole_offset, inside.y0 - hole_offset
@@ -87,10 +190,19 @@ class Block:
         return reach
 
     def inner_box(self) -> Box:
+        if not self.placed:
+            raise ValueError(f"Block {self.name}: nothing is placed yet; call row() first")
         box = self.placed[0].bbox()
         for item in self.placed[1:]:
             box = box.union(item.bbox())
         return box
+
+    # wiring
+
+    def nets(self) -> list[str]:
+        """Ports first, then internal nets in the order the row uses them."""
+        internal = [net for item in self.placed for net in item.connections if net not in self.ports]
+        return self.ports + list(dict.fromkeys(internal))
 
     def all_stripes(self) -> list[tuple[str, Box]]:
         stripes = [stripe for item in self.placed for stripe in item.stripes()]
@@ -99,52 +211,82 @@ class Block:
         return stripes
 
     def straps(self) -> None:
-        """Horizontal met4 straps over the shared height of the primitives, nets in turn."""
-        bottom = max(item.bbox().y0 for item in self.placed) + 1000
-        top = min(item.bbox().y1 for item in self.placed) - 1000
+        """Horizontal met4 straps over the shared height of the primitives, one net after another."""
+        if not self.placed:
+            raise ValueError(f"Block {self.name}: straps() before row(); place the primitives first")
+        if self.strapped:
+            raise ValueError(f"Block {self.name}: straps() was called already")
         stripes = self.all_stripes()
+        reached = {net for net, _ in stripes}
+        missing = [net for net in self.nets() if net not in reached]
+        if missing:
+            raise ValueError(f"Block {self.name}: no primitive reaches port(s) {', '.join(missing)}; "
+                             "connect each port to a primitive or drop it from the ports")
+        nets = self.nets()
+
+        lowest = max(self.placed, key=lambda item: item.bbox().y0)
+        shortest = min(self.placed, key=lambda item: item.bbox().y1)
+        bottom = lowest.bbox().y0 + STRAP_MARGIN
+        top = shortest.bbox().y1 - STRAP_MARGIN
+        ys = cut_positions(bottom, top, STRAP, STRAP_SPACE, 0) if top > bottom else []
+        if len(ys) < len(nets):
+            need = len(nets) * (STRAP + STRAP_SPACE) - STRAP_SPACE + 2 * STRAP_MARGIN
+            height = shortest.bbox().height
+            raise ValueError(f"Block {self.name}: {len(nets)} nets need a met4 strap each, which takes "
+                             f"{need / 1000:.2f} um of height across the row, but {shortest.instance} "
+                             f"({shortest.primitive.name}) is {height / 1000:.2f} um tall and leaves "
+                             f"room for {len(ys)}; make {shortest.instance} at least {need / 1000:.2f} um "
+                             "tall (more rows or wider fingers) or give the block fewer nets")
+
         left = min(box.x0 for _, box in stripes)
         right = max(box.x1 for _, box in stripes)
-        nets = [port for port in self.ports if any(net == port for net, _ in stripes)]
-        missing = [port for port in self.ports if port not in nets]
-        if missing:
-            raise ValueError(f"{self.name}: no primitive reaches port(s) {', '.join(missing)}")
-        ys = cut_positions(bottom, top, STRAP, STRAP_SPACE, 0)
-        if len(ys) < len(nets):
-            raise ValueError(f"{self.name}: {len(ys)} met4 straps fit, {len(nets)} nets need one each")
         labelled = set()
         for number, y in enumerate(ys):
             y -= y % tech.GRID_NM
             net = nets[number % len(nets)]
             strap = Box(left, y, right, y + STRAP)
-            self.drawing.pin(net, "met4", strap, label=net not in labelled)
-            labelled.add(net)
+            if net in self.ports:
+                self.drawing.pin(net, "met4", strap, label=net not in labelled)
+                labelled.add(net)
+            else:
+                self.drawing.add(tech.MET4, strap)
             for stripe_net, stripe in stripes:
                 crossing = stripe.overlap(strap)
                 if stripe_net == net and crossing is not None:
                     via(self.drawing, "met3", "met4", crossing)
+        self.strapped = nets
+
+    # views
 
     def spice(self) -> str:
         parts, seen = [], set()
         for item in self.placed:
-            if item.views.drawing.name not in seen:
+            if item.primitive.name not in seen:
                 parts.append(item.views.spice)
-                seen.add(item.views.drawing.name)
-        lines = [f"X{item.instance} {' '.join(item.connections)} {item.views.drawing.name}"
+                seen.add(item.primitive.name)
+        lines = [f"X{item.instance} {' '.join(item.connections)} {item.primitive.name}"
                  for item in self.placed]
         parts.append(views.subckt(self.name, self.ports, lines))
         return "\n".join(parts)
 
     def write(self, build_dir: Path, generator: str) -> dict[str, Path]:
+        """Write build_dir/gds, spice and lef; every text is made before the first file is written."""
+        if not self.strapped:
+            raise ValueError(f"Block {self.name}: write() before straps(); call straps() so that every "
+                             "net is wired and every port has a pin")
         self.drawing.normalize()
+        spice = views.header("*", generator) + self.spice()
+        lef = views.lef_text(self.drawing, self.ports, generator)
+
         build_dir = Path(build_dir)
         paths = {
-            "gds": views.write_gds(self.drawing, build_dir / "gds" / f"{self.name}.gds"),
+            "gds": build_dir / "gds" / f"{self.name}.gds",
             "spice": build_dir / "spice" / f"{self.name}.spice",
             "lef": build_dir / "lef" / f"{self.name}.lef",
         }
+        views.write_gds(self.drawing, paths["gds"])
         paths["spice"].parent.mkdir(parents=True, exist_ok=True)
-        paths["spice"].write_text(views.header("*", generator) + self.spice())
+        paths["spice"].write_text(spice)
         paths["lef"].parent.mkdir(parents=True, exist_ok=True)
-        paths["lef"].write_text(views.lef_text(self.drawing, self.ports, generator))
+        paths["lef"].write_text(lef)
         return paths

@@ -150,4 +150,9 @@ class Drawing:
         return Box(box.left, box.bottom, box.right, box.top)
 
     def region(self, layer: tech.Layer) -> kdb.Region:
-        return kdb.Region(self.cell.begin_shapes_rec(self.index(layer.gds)))
+        """A flat copy of the layer's shapes."""
+        # Region(iterator) stays tied to the layout and comes back empty once the
+        # layout is freed, so the shapes are inserted as copies
+        region = kdb.Region()
+        region.insert(self.cell.begin_shapes_rec(self.index(layer.gds)))
+        return region

@@ -136,6 +136,7 @@ _RULES = [
     Rule("m3.1", 0.3, "klayout", "met3 width"),
     Rule("m3.2", 0.3, "klayout", "met3 spacing"),
     Rule("m3.3cd", 0.4, "klayout", "met3 spacing beside metal wider than 3 um"),
+    Rule("met3.3d", 0.4, "magic", "met3 spacing beside metal wider than 3 um"),
     Rule("m3.4", 0.065, "klayout", "met3 enclosure of via2"),
     Rule("m3.6", 0.24, "klayout", "met3 area (um2)"),
     # via3 and met4

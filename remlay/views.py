@@ -82,12 +82,13 @@ def lef_text(drawing: Drawing, ports: list[str], generator: str,
         lines.append(f"  END {port}")
 
     # obstruction: every metal shape less the pin shapes, merged
+    pin_regions = {metal: kdb.Region() for metal in tech.ROUTING}
+    for pin in drawing.pins:
+        pin_regions[pin.metal].insert(pin.box.to_db())
     lines.append("  OBS")
     for metal in tech.ROUTING:
-        region = drawing.region(tech.METAL[metal])
-        for pin in drawing.pins:
-            if pin.metal == metal:
-                region -= kdb.Region(pin.box.to_db())
+        # one boolean for all pins of a metal; one per pin grows with the square of the pins
+        region = drawing.region(tech.METAL[metal]) - pin_regions[metal]
         region.merge()
         boxes = []
         if not region.is_empty():

@@ -74,13 +74,14 @@ BAD = [bad(kind, field, value) for kind in TRANSISTORS for field, value in COMMO
     bad(DifferentialPair, "rows", 3, fingers=12),
     # CurrentMirror
     bad(CurrentMirror, "reference", "r-1"), bad(CurrentMirror, "source", ""), bad(CurrentMirror, "body", 5),
-    bad(CurrentMirror, "ratios", [1, 3]), bad(CurrentMirror, "ratios", (1,)), bad(CurrentMirror, "ratios", ()),
+    bad(CurrentMirror, "ratios", "13"), bad(CurrentMirror, "ratios", 3), bad(CurrentMirror, "ratios", {1, 3}),
+    bad(CurrentMirror, "ratios", (1,)), bad(CurrentMirror, "ratios", ()),
     bad(CurrentMirror, "ratios", (0, 3), "CurrentMirror.ratios[0] = 0"),
     bad(CurrentMirror, "ratios", (1, 0), "CurrentMirror.ratios[1] = 0"),
     bad(CurrentMirror, "ratios", (1, 501), "CurrentMirror.ratios[1] = 501"),
     bad(CurrentMirror, "ratios", (1, 3.0), "CurrentMirror.ratios[1] = 3.0"),
     bad(CurrentMirror, "ratios", (1, True), "CurrentMirror.ratios[1] = True"),
-    bad(CurrentMirror, "outputs", ["out"]), bad(CurrentMirror, "outputs", ()),
+    bad(CurrentMirror, "outputs", "out"), bad(CurrentMirror, "outputs", ()),
     bad(CurrentMirror, "outputs", ("a", "b")),  # two outputs for one ratio
     bad(CurrentMirror, "outputs", ("out",), ratios=(1, 2, 3)),
     bad(CurrentMirror, "outputs", ("o-1",), "CurrentMirror.outputs[0] = 'o-1'"),

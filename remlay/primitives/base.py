@@ -1,8 +1,12 @@
 """Field checks and the three views that every primitive writes."""
 
+import numbers
 import re
+from collections.abc import Sequence
 from dataclasses import dataclass, fields
 from pathlib import Path
+
+import numpy as np
 
 from remlay import views
 from remlay.geometry import Drawing
@@ -10,8 +14,27 @@ from remlay.geometry import Drawing
 NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
 
 
+def plain(value):
+    """A numpy scalar as the Python number it holds; anything else as it is."""
+    if isinstance(value, (bool, np.bool_)):
+        return value
+    if isinstance(value, numbers.Integral):
+        return int(value)
+    if isinstance(value, numbers.Real):
+        return float(value)
+    return value
+
+
+def is_number(value) -> bool:
+    return isinstance(value, numbers.Real) and not isinstance(value, (bool, np.bool_))
+
+
+def is_int(value) -> bool:
+    return isinstance(value, numbers.Integral) and not isinstance(value, (bool, np.bool_))
+
+
 def need_number(owner, field, value, low, high, step=None):
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
+    if not is_number(value):
         raise ValueError(f"{owner}.{field} = {value!r}: must be a number from {low} to {high}")
     if not low <= value <= high:
         raise ValueError(f"{owner}.{field} = {value!r}: allowed range is {low} to {high}")
@@ -23,7 +46,7 @@ def need_number(owner, field, value, low, high, step=None):
 
 
 def need_int(owner, field, value, low, high):
-    if isinstance(value, bool) or not isinstance(value, int):
+    if not is_int(value):
         raise ValueError(f"{owner}.{field} = {value!r}: must be a whole number from {low} to {high}")
     if not low <= value <= high:
         raise ValueError(f"{owner}.{field} = {value!r}: allowed range is {low} to {high}")
@@ -63,11 +86,31 @@ class Views:
     spice: str  # one .subckt
 
 
+def as_tuple(owner, field, value, example):
+    """Any sequence but a string, as a tuple of plain values."""
+    if isinstance(value, (str, bytes)) or not isinstance(value, (Sequence, np.ndarray)):
+        raise ValueError(f"{owner}.{field} = {value!r}: must be a sequence such as {example}")
+    return tuple(plain(item) for item in value)
+
+
 class Primitive:
     """Mixin: a frozen dataclass that builds a drawing, its ports and its subcircuit."""
 
+    SEQUENCE_FIELDS: dict[str, str] = {}  # field: an example for the message
+
     def build(self) -> Views:
         raise NotImplementedError
+
+    def coerce(self):
+        """Store numpy scalars as Python numbers and sequence fields as tuples."""
+        owner = type(self).__name__
+        for item in fields(self):
+            value = getattr(self, item.name)
+            if item.name in self.SEQUENCE_FIELDS:
+                value = as_tuple(owner, item.name, value, self.SEQUENCE_FIELDS[item.name])
+            else:
+                value = plain(value)
+            object.__setattr__(self, item.name, value)
 
     def check_names(self):
         owner = type(self).__name__

@@ -12,7 +12,7 @@ from collections import Counter
 from dataclasses import dataclass
 
 from remlay import tech
-from remlay.geometry import Box, Drawing, cut_positions
+from remlay.geometry import Box, Drawing, cut_positions, snap
 from remlay.route import via
 
 DEVICES = {
@@ -95,8 +95,7 @@ def row_layout(row: Row, length: int) -> tuple[list[tuple[int, int]], list[tuple
     group_of = {}
     for number, (first, last) in enumerate(groups):
         if first == last and length < BAR_MIN:
-            widen[number] = (BAR_MIN - length + 1) // 2
-            widen[number] += widen[number] % tech.GRID_NM
+            widen[number] = snap((BAR_MIN - length + 1) // 2)
         for index in range(first, last + 1):
             group_of[index] = number
     regions, gates, x = [], [], 0

@@ -16,7 +16,9 @@ MET1_END = tech.rule("m1.5")
 IMPLANT = tech.rule("psd.5a")
 WELL_TAP = tech.rule("diff/tap.10")
 WELL_SPACE = tech.rule("nwell.2a")
-WELL_MIN = tech.rule("nwell.1")
+OTHER = {"p": "n", "n": "p"}
+RAIL = {"p": "vss", "n": "vdd"}  # default net of a ring of each kind
+WIDE_MET3_SPACE = max(tech.rule("m3.3cd"), tech.rule("met3.3d"))
 
 
 def frame(outer: Box, inner: Box) -> list[Box]:
@@ -63,10 +65,22 @@ def ring(drawing: Drawing, hole: Box, width: int, kind: str, net: str, labels: b
 
 @dataclass(frozen=True)
 class GuardRing(Primitive):
-    """A p-tap ring in the substrate or an n-tap ring in an n well around a hole at the origin.
+    """A p-tap ring in the substrate or an n-tap ring in an n well around an empty hole.
 
-    double adds a ring of the other kind outside the first (an n-well ring
-    around a p ring, a p ring around an n ring).
+    The n ring's well is itself a ring, so an nfet can sit inside it. double adds
+    a ring of the other kind outside the first (an n-well ring around a p ring, a
+    p ring around an n ring). Every side is contacted up to met3, and the met3
+    sides are the pins. A block places a ring with Block.guard, which sizes the
+    hole from the primitives inside.
+
+    name: cell name, a SPICE name.
+    kind: "p" (tap in psdm, for the substrate) or "n" (tap in nsdm, in an n well).
+    inner_width_um, inner_height_um: size of the hole, 1.0 to 2000.0 um on a 5 nm step.
+    ring_width_um: width of each ring, 0.5 to 10.0 um on a 5 nm step.
+    double: False or True.
+    net: net of the first ring, by default vss for a p ring and vdd for an n ring.
+    outer_net: net of the second ring, by default the rail of its kind; it must
+        differ from net.
     """
 
     name: str
@@ -75,15 +89,21 @@ class GuardRing(Primitive):
     inner_height_um: float
     ring_width_um: float = 0.5
     double: bool = False
-    net: str = "vss"
-    outer_net: str = "vdd"
+    net: str | None = None
+    outer_net: str | None = None
 
     NET_FIELDS = ("net", "outer_net")
 
     def __post_init__(self):
         owner = "GuardRing"
-        self.check_names()
+        self.coerce()
         need_choice(owner, "kind", self.kind, ("p", "n"))
+        other = OTHER[self.kind]
+        if self.net is None:
+            object.__setattr__(self, "net", RAIL[self.kind])
+        if self.outer_net is None:
+            object.__setattr__(self, "outer_net", RAIL[other])
+        self.check_names()
         need_number(owner, "inner_width_um", self.inner_width_um, 1.0, 2000.0, step=0.005)
         need_number(owner, "inner_height_um", self.inner_height_um, 1.0, 2000.0, step=0.005)
         need_number(owner, "ring_width_um", self.ring_width_um, 0.5, 10.0, step=0.005)
@@ -103,21 +123,18 @@ class GuardRing(Primitive):
         """Space between the first ring and the second."""
         if self.kind == "p":
             # the n well of the second ring keeps nwell.2a from any well inside the hole
-            return snap(max(WELL_SPACE - nm(self.ring_width_um), 0) + WELL_TAP + 200)
-        return snap(WELL_TAP + 2 * IMPLANT + tech.rule("nsdm.1"))
+            gap = max(WELL_SPACE - nm(self.ring_width_um), 0) + WELL_TAP + 200
+        else:
+            gap = WELL_TAP + 2 * IMPLANT + tech.rule("nsdm.1")
+        # both rings are met3 up to their full width
+        return snap(max(gap, WIDE_MET3_SPACE))
 
     def build(self, labels: bool = True) -> Views:
         drawing = Drawing.new(self.name)
         width = nm(self.ring_width_um)
         outer = ring(drawing, self.hole, width, self.kind, self.net, labels)
-        if self.kind == "n":
-            drawing.add(tech.NWELL, outer.grow(WELL_TAP))
         if self.double:
-            other = "n" if self.kind == "p" else "p"
-            second = ring(drawing, outer.grow(self.outer_gap()), width, other, self.outer_net, labels)
-            if other == "n" and width + 2 * WELL_TAP < WELL_MIN:
-                raise ValueError(f"GuardRing.ring_width_um = {self.ring_width_um}: n-well ring "
-                                 f"narrower than nwell.1")
-            del second
+            other = OTHER[self.kind]
+            ring(drawing, outer.grow(self.outer_gap()), width, other, self.outer_net, labels)
         drawing.normalize()
         return Views(drawing, self.ports, views.subckt(self.name, self.ports, []))

@@ -24,7 +24,8 @@ def dummy_gates(count: int, net: str) -> tuple[Gate, ...]:
     return tuple(Gate("dummy", net) for _ in range(count))
 
 
-def with_end_dummies(regions: list[str], gates: list[Gate], dummies: int, body: str) -> Row:
+def with_end_dummies(regions: list[str], gates: list[Gate], dummies: int,
+                     body: str) -> tuple[list[str], list[Gate]]:
     """Dummy fingers at both ends, each shorted to the region it sits beside."""
     left, right = regions[0], regions[-1]
     regions = [left] * dummies + regions + [right] * dummies
@@ -47,7 +48,7 @@ def finish(owner, array: FingerArray, devices, ports, name, labels) -> Views:
     try:
         stripes = array.draw(drawing)
     except ValueError as error:
-        raise ValueError(f"{owner} {name}: {error} (widen finger_width_um or add fingers)") from None
+        raise ValueError(f"{owner} {name}: {error} (widen finger_width_um)") from None
     for net in ports:
         for number, stripe in enumerate(stripes.get(net, [])):
             drawing.pin(net, "met3", stripe, label=labels and number == 0)
@@ -59,7 +60,21 @@ def finish(owner, array: FingerArray, devices, ports, name, labels) -> Views:
 
 @dataclass(frozen=True)
 class Mos(Primitive):
-    """One multi-finger transistor, fingers split evenly over `rows`."""
+    """One multi-finger transistor, its fingers split evenly over `rows`.
+
+    name: cell and subcircuit name, a SPICE name.
+    device: "nfet_01v8" or "pfet_01v8".
+    finger_width_um: width of one finger, 1.0 to 24.0 um on a 5 nm step.
+    length_um: gate length, 0.15 to 20.0 um on a 5 nm step.
+    fingers: total fingers of the transistor (1 to 2000), so the drawn width is
+        fingers x finger_width_um; dummies are not counted.
+    rows: rows of fingers, 1 to 64; fingers must be a multiple of rows.
+    dummies: dummy fingers at each end of every row (0 to 4), gates on body.
+    drain, gate, source, body: net names of the ports; gate may equal drain (a diode).
+    guard: None, or "p" or "n" to draw the guard mark that asks for a ring of that kind.
+
+    Example: Mos("m1", "nfet_01v8", 2.0, 0.5, 4) is 8 um of 0.5 um nfet in four fingers.
+    """
 
     name: str
     device: str
@@ -78,6 +93,7 @@ class Mos(Primitive):
 
     def __post_init__(self):
         owner = "Mos"
+        self.coerce()
         self.check_names()
         check_common(owner, self)
         need_int(owner, "fingers", self.fingers, 1, 2000)
@@ -109,18 +125,32 @@ PATTERNS = ("common_centroid", "interdigitated")
 
 @dataclass(frozen=True)
 class DifferentialPair(Primitive):
-    """Two matched transistors with a common source, in units of two fingers.
+    """Two matched transistors A and B with a common source, in units of two fingers.
 
-    common_centroid alternates ABBA and BAAB from row to row; interdigitated
-    repeats AB on every row. With dummies, every row ends in dummy fingers
-    and a narrow dummy row lies above and below the array.
+    common_centroid alternates ABBA and BAAB from row to row and needs an even
+    number of rows; interdigitated repeats AB on every row. With dummies, every
+    row ends in dummy fingers and a dummy row lies above and below the array.
+
+    name: cell and subcircuit name, a SPICE name.
+    device: "nfet_01v8" or "pfet_01v8".
+    finger_width_um: width of one finger, 1.0 to 24.0 um on a 5 nm step.
+    length_um: gate length, 0.15 to 20.0 um on a 5 nm step.
+    fingers: fingers of each side (2 to 2000), a multiple of 2 x rows, so each
+        side is fingers x finger_width_um wide.
+    rows: rows of fingers, 1 to 64.
+    pattern: "common_centroid" or "interdigitated".
+    dummies: dummy fingers at each end of every row (0 to 4); with none, the
+        dummy rows are left out too.
+    dummy_row_width_um: finger width of the two dummy rows, 1.0 to 24.0 um.
+    drain_a, gate_a, drain_b, gate_b, source, body: net names of the ports.
+    guard: None, or "p" or "n" to draw the guard mark that asks for a ring of that kind.
     """
 
     name: str
     device: str
     finger_width_um: float
     length_um: float
-    fingers: int  # per side
+    fingers: int
     rows: int = 2
     pattern: str = "common_centroid"
     dummies: int = 1
@@ -137,6 +167,7 @@ class DifferentialPair(Primitive):
 
     def __post_init__(self):
         owner = "DifferentialPair"
+        self.coerce()
         self.check_names()
         check_common(owner, self)
         need_int(owner, "fingers", self.fingers, 2, 2000)
@@ -193,13 +224,27 @@ def interleave(counts: list[int]) -> list[int]:
 
 @dataclass(frozen=True)
 class CurrentMirror(Primitive):
-    """A diode-connected reference and outputs in integer ratios, interleaved in units of two fingers."""
+    """A diode-connected reference and outputs in integer ratios, interleaved along one row.
+
+    name: cell and subcircuit name, a SPICE name.
+    device: "nfet_01v8" or "pfet_01v8".
+    finger_width_um: width of one finger, 1.0 to 24.0 um on a 5 nm step.
+    length_um: gate length, 0.15 to 20.0 um on a 5 nm step.
+    ratios: units of two fingers for each device, reference first, each 1 to
+        500; any sequence of whole numbers. (1, 4) draws a two-finger reference
+        and an eight-finger output, so the output carries four times the reference.
+    dummies: dummy fingers at each end of the row (0 to 4).
+    reference: net of the reference drain and of every gate.
+    outputs: one net per output drain, as many as ratios after the first.
+    source, body: net names of the ports.
+    guard: None, or "p" or "n" to draw the guard mark that asks for a ring of that kind.
+    """
 
     name: str
     device: str
     finger_width_um: float
     length_um: float
-    ratios: tuple[int, ...]  # reference first
+    ratios: tuple[int, ...]
     dummies: int = 1
     reference: str = "ref"
     outputs: tuple[str, ...] = ("out",)
@@ -208,17 +253,19 @@ class CurrentMirror(Primitive):
     guard: str | None = None
 
     NET_FIELDS = ("reference", "source", "body")
+    SEQUENCE_FIELDS = {"ratios": "(1, 4)", "outputs": "('out',)"}
 
     def __post_init__(self):
         owner = "CurrentMirror"
+        self.coerce()
         self.check_names()
         check_common(owner, self)
-        if not isinstance(self.ratios, tuple) or len(self.ratios) < 2:
-            raise ValueError(f"CurrentMirror.ratios = {self.ratios!r}: must be a tuple of a reference "
-                             "and at least one output")
+        if len(self.ratios) < 2:
+            raise ValueError(f"CurrentMirror.ratios = {self.ratios!r}: must hold a reference "
+                             "and at least one output, such as (1, 4)")
         for index, ratio in enumerate(self.ratios):
             need_int(owner, f"ratios[{index}]", ratio, 1, 500)
-        if not isinstance(self.outputs, tuple) or len(self.outputs) != len(self.ratios) - 1:
+        if len(self.outputs) != len(self.ratios) - 1:
             raise ValueError(f"CurrentMirror.outputs = {self.outputs!r}: must name "
                              f"{len(self.ratios) - 1} outputs, one for each ratio after the first")
         for index, net in enumerate(self.outputs):

@@ -1,0 +1,107 @@
+"""Cells of signoff/primitives.toml: python3 tests/cases/primitive_cells.py [BUILD_DIR].
+
+The p9, m16 and c28 parameter sets each failed the kit's DRC or LVS before the
+library was mended (n ring around an nfet, wide double p ring, off-grid poly).
+"""
+
+import sys
+from pathlib import Path
+
+from remlay import Block, CurrentMirror, DifferentialPair, Mos
+
+GENERATOR = "tests/cases/primitive_cells.py"
+
+
+def pair_in_n_ring() -> Block:
+    pair = DifferentialPair("p9", "nfet_01v8", 24.0, 1.49, 16, rows=4, dummies=0,
+                            dummy_row_width_um=24.0, guard="p")
+    block = Block("case_pair_in_n_ring", pair.ports + ["vdd"])
+    block.row([("p9", pair, pair.ports)])
+    block.guard("n", False, "vdd")
+    block.straps()
+    return block
+
+
+def nfet_in_double_n_ring() -> Block:
+    nfet = Mos("case_nfet_n", "nfet_01v8", 4.0, 0.5, 8, rows=2, body="vss", guard="n")
+    block = Block("case_nfet_in_double_n_ring", ["d", "g", "s", "vdd", "vss"])
+    block.row([("m1", nfet, ["d", "g", "s", "vss"])])
+    block.guard("n", True, "vdd", outer_net="vss")
+    block.straps()
+    return block
+
+
+def pfet_in_wide_double_p_ring() -> Block:
+    pfet = Mos("m16", "pfet_01v8", 12.0, 0.56, 2, dummies=3, gate="d", body="s", guard="n")
+    block = Block("case_pfet_in_wide_double_p_ring", ["d", "s", "vss"])
+    block.row([("m16", pfet, pfet.ports)])
+    block.guard("p", True, "vss", outer_net="s", ring_width_um=10.0)
+    block.straps()
+    return block
+
+
+def pfet_in_3um_double_p_ring() -> Block:
+    pfet = Mos("case_pfet_3um", "pfet_01v8", 6.0, 0.5, 4, body="vdd", guard="p")
+    block = Block("case_pfet_in_3um_double_p_ring", ["d", "g", "s", "vdd", "vss"])
+    block.row([("m1", pfet, ["d", "g", "s", "vdd"])])
+    block.guard("p", True, "vss", outer_net="vdd", ring_width_um=3.0)
+    block.straps()
+    return block
+
+
+def mirror_offgrid_length() -> CurrentMirror:
+    return CurrentMirror("c28", "pfet_01v8", 2.485, 0.235, (1, 6), guard="n")
+
+
+def ring_n_around_pfet() -> Block:
+    pfet = Mos("ring_n_pfet", "pfet_01v8", 4.0, 0.5, 4, body="vdd", guard="n")
+    block = Block("ring_n_around_pfet", ["d", "g", "s", "vdd"])
+    block.row([("m1", pfet, ["d", "g", "s", "vdd"])])
+    block.guard("n", False, "vdd")
+    block.straps()
+    return block
+
+
+def ring_p_around_nfet() -> Block:
+    nfet = Mos("ring_p_nfet", "nfet_01v8", 4.0, 0.5, 4, body="vss", guard="p")
+    block = Block("ring_p_around_nfet", ["d", "g", "s", "vss"])
+    block.row([("m1", nfet, ["d", "g", "s", "vss"])])
+    block.guard("p", False, "vss")
+    block.straps()
+    return block
+
+
+def cascode_internal_net() -> Block:
+    lower = Mos("cascode_lower", "nfet_01v8", 6.0, 0.5, 4, drain="d", gate="g", source="s", body="b")
+    upper = Mos("cascode_upper", "nfet_01v8", 6.0, 0.15, 4, drain="d", gate="g", source="s", body="b")
+    block = Block("block_internal_net", ["out", "vbias", "vcasc", "vss"])
+    block.row([
+        ("lower", lower, ["n_mid", "vbias", "vss", "vss"]),
+        ("upper", upper, ["out", "vcasc", "n_mid", "vss"]),
+    ])
+    block.straps()
+    return block
+
+
+CELLS = {
+    "case_pair_in_n_ring": pair_in_n_ring,
+    "case_nfet_in_double_n_ring": nfet_in_double_n_ring,
+    "case_pfet_in_wide_double_p_ring": pfet_in_wide_double_p_ring,
+    "case_pfet_in_3um_double_p_ring": pfet_in_3um_double_p_ring,
+    "c28": mirror_offgrid_length,
+    "ring_n_around_pfet": ring_n_around_pfet,
+    "ring_p_around_nfet": ring_p_around_nfet,
+    "block_internal_net": cascode_internal_net,
+}
+
+
+def main(argv: list[str]) -> int:
+    build_dir = Path(argv[0]) if argv else Path("build")
+    for name, make in CELLS.items():
+        paths = make().write(build_dir, GENERATOR)
+        print(f"{name}: " + ", ".join(str(path) for path in paths.values()))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

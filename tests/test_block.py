@@ -1,0 +1,204 @@
+"""Block: order of calls, names, internal nets and straps, and that nothing is written on an error."""
+
+import klayout.db as kdb
+import pytest
+
+from conftest import read_written
+from remlay import Block, CurrentMirror, GuardRing, Mos, tech
+
+NFET = dict(device="nfet_01v8", finger_width_um=6.0, length_um=0.5, fingers=4)
+
+
+def nfet(name="m", **changes):
+    return Mos(name, **{**NFET, **changes})
+
+
+def cascode(width=6.0) -> Block:
+    lower = nfet("lower", finger_width_um=width)
+    upper = nfet("upper", finger_width_um=width, length_um=0.15)
+    block = Block("cascode", ["out", "vbias", "vcasc", "vss"])
+    block.row([("lower", lower, ["n_mid", "vbias", "vss", "vss"]),
+               ("upper", upper, ["out", "vcasc", "n_mid", "vss"])])
+    return block
+
+
+def region(block, layer) -> kdb.Region:
+    return block.drawing.region(layer)
+
+
+def stripes_of(block, net) -> kdb.Region:
+    found = kdb.Region()
+    for item in block.placed:
+        for stripe_net, box in item.stripes():
+            if stripe_net == net:
+                found.insert(box.to_db())
+    return found
+
+
+# order of calls
+
+@pytest.mark.parametrize("call", ["guard", "straps"])
+def test_call_before_row(call):
+    block = Block("b", ["d", "g", "s", "b"])
+    with pytest.raises(ValueError, match=rf"{call}\(\) before row\(\)"):
+        getattr(block, call)(*(("p", False, "b") if call == "guard" else ()))
+
+
+def test_second_row_is_refused():
+    block = Block("b", ["d", "g", "s", "b"])
+    block.row([("m1", nfet("m1"), ["d", "g", "s", "b"])])
+    with pytest.raises(ValueError, match="one row"):
+        block.row([("m2", nfet("m2"), ["d", "g", "s", "b"])])
+    assert [item.instance for item in block.placed] == ["m1"]
+
+
+def test_guard_after_straps_and_twice():
+    block = Block("b", ["d", "g", "s", "b"])
+    block.row([("m1", nfet("m1", finger_width_um=8.0), ["d", "g", "s", "b"])])
+    block.guard("p", False, "b")
+    with pytest.raises(ValueError, match="guard\\(\\) was called already"):
+        block.guard("p", False, "b")
+    block.straps()
+    with pytest.raises(ValueError, match="guard\\(\\) after straps\\(\\)"):
+        block.guard("n", False, "b")
+    with pytest.raises(ValueError, match="straps\\(\\) was called already"):
+        block.straps()
+    with pytest.raises(ValueError, match="row\\(\\)"):
+        block.row([("m2", nfet("m2"), ["d", "g", "s", "b"])])
+
+
+def test_write_before_straps_writes_nothing(tmp_path):
+    block = Block("b", ["d", "g", "s", "b"])
+    block.row([("m1", nfet("m1"), ["d", "g", "s", "b"])])
+    with pytest.raises(ValueError, match="write\\(\\) before straps\\(\\)"):
+        block.write(tmp_path, "tests")
+    assert list(tmp_path.iterdir()) == []
+
+
+# names
+
+def test_same_name_different_parameters():
+    block = Block("b", ["d", "g", "s", "b"])
+    with pytest.raises(ValueError, match="two different primitives are named 'm'"):
+        block.row([("m1", nfet("m"), ["d", "g", "s", "b"]),
+                   ("m2", nfet("m", fingers=8), ["d", "g", "s", "b"])])
+    assert block.placed == []
+
+
+def test_same_name_different_kind():
+    mirror = CurrentMirror("m", "nfet_01v8", 6.0, 0.5, (1, 1))
+    block = Block("b", ["d", "g", "s", "b", "ref", "out"])
+    with pytest.raises(ValueError, match="named 'm'"):
+        block.row([("m1", nfet("m"), ["d", "g", "s", "b"]), ("m2", mirror, ["ref", "out", "s", "b"])])
+
+
+def test_same_parameters_share_one_subcircuit(tmp_path):
+    block = Block("b", ["d1", "d2", "g", "s", "b"])
+    block.row([("m1", nfet("m"), ["d1", "g", "s", "b"]), ("m2", nfet("m"), ["d2", "g", "s", "b"])])
+    block.straps()
+    written = read_written(block.write(tmp_path, "tests"))
+    assert written.spice_text.count(".subckt m ") == 1
+    assert [cell for _, _, cell in written.spice["b"].instances] == ["m", "m"]
+    assert [written.layout.cell(index).name for index in written.top.each_child_cell()] == ["m"]
+
+
+def test_repeated_instance_name():
+    block = Block("b", ["d", "g", "s", "b"])
+    with pytest.raises(ValueError, match="instance name 'm1' is used twice"):
+        block.row([("m1", nfet("m"), ["d", "g", "s", "b"]), ("m1", nfet("m"), ["d", "g", "s", "b"])])
+
+
+@pytest.mark.parametrize("name", ["b", "b_ring"])
+def test_primitive_named_as_block_or_ring(name):
+    block = Block("b", ["d", "g", "s", "b"])
+    if name == "b":
+        with pytest.raises(ValueError, match="the block's own name"):
+            block.row([("m1", nfet(name), ["d", "g", "s", "b"])])
+        return
+    block.row([("m1", nfet(name), ["d", "g", "s", "b"])])
+    with pytest.raises(ValueError, match="name of the block's ring"):
+        block.guard("p", False, "b")
+
+
+@pytest.mark.parametrize("ports, expect", [
+    (["d", "d"], "listed twice"), (["1d"], "SPICE name"), (["d", None], "SPICE name"),
+])
+def test_bad_ports(ports, expect):
+    with pytest.raises(ValueError, match=expect):
+        Block("b", ports)
+
+
+def test_unknown_net_names_the_fix():
+    block = Block("b", ["d", "g", "s"])
+    with pytest.raises(ValueError, match="internal net n_"):
+        block.row([("m1", nfet("m"), ["d", "g", "s", "vss"])])
+
+
+def test_ring_net_must_be_a_port():
+    block = Block("b", ["d", "g", "s", "b"])
+    block.row([("m1", nfet("m"), ["d", "g", "s", "b"])])
+    with pytest.raises(ValueError, match="ring net 'vdd'"):
+        block.guard("p", True, "b", outer_net="vdd")
+
+
+# internal nets and straps
+
+def test_internal_net_is_strapped_without_a_pin(tmp_path):
+    block = cascode()
+    block.straps()
+    assert "n_mid" in block.strapped
+
+    # a met4 strap joins the n_mid stripes of both primitives through via3
+    via3, met4 = region(block, tech.VIA3), region(block, tech.MET4)
+    lower = kdb.Region()
+    for net, box in block.placed[0].stripes():
+        if net == "n_mid":
+            lower.insert(box.to_db())
+    upper = stripes_of(block, "n_mid") - lower
+    assert not lower.is_empty() and not upper.is_empty()
+    joined = met4.interacting(via3 & lower).interacting(via3 & upper)
+    assert not joined.is_empty()
+
+    # and touches no stripe of another net
+    for net in ("out", "vbias", "vcasc", "vss"):
+        assert joined.interacting(via3 & stripes_of(block, net)).is_empty(), net
+
+    written = read_written(block.write(tmp_path, "tests"))
+    assert "n_mid" not in written.lef.pins
+    assert list(written.lef.pins) == ["out", "vbias", "vcasc", "vss"]
+    labels = {shape.text.string for shape in written.top.shapes(written.layout.layer(*tech.LABEL["met4"])).each()}
+    assert labels == {"out", "vbias", "vcasc", "vss"}
+
+
+def test_too_few_straps_names_the_short_primitive():
+    short = nfet("short", finger_width_um=2.0)
+    tall = nfet("tall", finger_width_um=24.0)
+    block = Block("b", ["d", "g", "s", "b", "d2"])
+    block.row([("tall1", tall, ["d", "g", "s", "b"]), ("short1", short, ["d2", "g", "s", "b"])])
+    with pytest.raises(ValueError) as error:
+        block.straps()
+    message = str(error.value)
+    assert "short1 (short)" in message
+    assert "5 nets" in message and "11.20 um" in message
+
+
+@pytest.mark.parametrize("width, fits", [(4.0, False), (6.0, True)])
+def test_straps_just_fit(width, fits):
+    # five nets take 5 x 1.2 + 4 x 0.8 um of straps and 1 um at each end, 11.2 um in all
+    block = cascode(width)
+    height = min(item.bbox().height for item in block.placed)
+    assert (height >= 11200) == fits
+    if fits:
+        block.straps()
+    else:
+        with pytest.raises(ValueError, match="leaves room for 4"):
+            block.straps()
+
+
+def test_ring_width_reaches_the_ring():
+    block = Block("b", ["d", "g", "s", "b"])
+    block.row([("m1", nfet("m", finger_width_um=8.0), ["d", "g", "s", "b"])])
+    block.guard("p", False, "b", ring_width_um=2.0)
+    ring, _, _, _ = block.rings[0]
+    assert ring == GuardRing("b_ring", "p", ring.inner_width_um, ring.inner_height_um, ring_width_um=2.0,
+                             net="b")
