@@ -59,11 +59,10 @@ that hold for every primitive are:
 * Counts must be whole numbers and switches must be ``True`` or ``False``.
   A float such as ``4.0`` is refused where a count is expected.
 
-One limit is found only when the layout is drawn, in ``build()`` or
-``write()``. The diffusion of a row must hold one met2 track for each of its
-source/drain nets. Tracks are 0.4 um wide with 0.3 um spaces where wider
-ones do not fit, so a row with N such nets needs a finger width of at least
-0.7 N - 0.3 um.
+The finger width has a lower limit that depends on the primitive. The
+diffusion of a row must hold one met2 track for each of its source/drain
+nets. Tracks are 0.4 um wide with 0.3 um spaces where wider ones do not fit,
+so a row with N such nets needs a finger width of at least 0.7 N - 0.3 um.
 
 .. list-table::
    :header-rows: 1
@@ -82,10 +81,10 @@ ones do not fit, so a row with N such nets needs a finger width of at least
      - k + 2 (source, reference, outputs)
      - 0.7 k + 1.1 um (1.8 um for one output)
 
-A narrower finger fails with a message such as ``Mos m: finger width 1000 nm
-holds 1 tracks for 2 nets (widen finger_width_um or add fingers)``. Only a
-wider finger helps here, because the track count does not depend on the
-number of fingers.
+A narrower finger is refused by the constructor with a message such as
+``Mos.finger_width_um = 1.0: must be at least 1.1 um, so that each row holds
+a met2 track for each of its 2 source and drain nets``. Only a wider finger
+helps here, because the track count does not depend on the number of fingers.
 
 Mos
 ---
@@ -118,7 +117,7 @@ A net given twice (such as body tied to source) appears once.
      - kit device
    * - ``finger_width_um``
      - um
-     - 1.0 to 24.0 (at least 1.1 to draw)
+     - 1.1 to 24.0
      - required
      - width of each finger
    * - ``length_um``
@@ -221,7 +220,7 @@ subcircuit ports are drain_a, gate_a, drain_b, gate_b, source and body.
      - kit device
    * - ``finger_width_um``
      - um
-     - 1.0 to 24.0 (at least 1.8 to draw)
+     - 1.8 to 24.0
      - required
      - width of each finger in the main rows
    * - ``length_um``
@@ -333,7 +332,7 @@ order, source and body.
      - kit device
    * - ``finger_width_um``
      - um
-     - 1.0 to 24.0 (at least 0.7 k + 1.1 to draw, k outputs)
+     - 0.7 k + 1.1 to 24.0 (k outputs)
      - required
      - width of each finger
    * - ``length_um``
@@ -445,18 +444,16 @@ ring).
    * - ``net``
      -
      - SPICE name
-     - ``"vss"``
+     - ``"vss"`` for a p ring, ``"vdd"`` for an n ring
      - net of the inner ring
    * - ``outer_net``
      -
      - SPICE name, not ``net`` when double
-     - ``"vdd"``
+     - the rail of the outer ring's kind
      - net of the outer ring
 
 ``outer_net`` is checked even when the ring is single, although it is then
-unused. The defaults suit a p ring inside an n ring. For a double n ring the
-outer ring is a p ring, so ``outer_net`` should then be given as the
-substrate net. Like every primitive, the cell is moved so that its bounding
+unused. Like every primitive, the cell is moved so that its bounding
 box starts at the origin. The hole therefore starts one ring width plus the
 implant or well enclosure in from the origin. For a double ring the gap and
 the second ring are added.
@@ -480,17 +477,32 @@ then requires every mark to lie inside a closed, contacted ring of its kind.
 Block
 -----
 
-A ``Block`` places primitives into one cell and wires them up.
+A ``Block`` places primitives into one cell and wires every net, ports and
+internal nets alike. A net that is not a port must start with ``n_``. It is
+strapped like a port but gets no pin.
 
 * ``row(items)`` places primitives left to right with their bottoms aligned.
   Each item names the instance, gives the primitive and lists the block nets
-  for the primitive's ports, in port order.
-* ``guard(kind, double, net, outer_net)`` draws a ``GuardRing`` around the
-  placed primitives.
-* ``straps()`` runs horizontal met4 straps across the block, one net per
-  strap in turn, with a via3 wherever a met3 stripe of the same net crosses.
+  for the primitive's ports, in port order. Each further call places a new
+  row 2 um above the last one.
+* ``guard(kind, double, net, outer_net, ring_width_um)`` draws a
+  ``GuardRing`` 1.5 um clear of every row. It comes after the last row.
+* ``straps()`` runs horizontal met4 straps across each row, one strap for
+  each net that the row uses, with a via3 wherever a met3 stripe of the same
+  net crosses. A net used in more than one row is joined by a vertical met3
+  spine to the left of the rows, except a ring net, which the ring sides join.
+  Every row must be tall enough for its straps (1.2 um each, 0.8 um apart,
+  1 um clear at both ends), and the error names the primitive that is too
+  short and the height it needs.
 * ``write(build_dir, generator)`` writes the block's GDS, SPICE and LEF
   views, with the generator named in the first line of the text views.
+
+The calls must come in that order, and each one checks what it can before it
+draws. Two parameter sets under one primitive name, a repeated instance
+name, a net that is neither a port nor ``n_...``, a ring net that is not a
+port, or a call out of order is a ``ValueError`` that says what to change.
+Nothing is written until every view has been made, so a failed ``write()``
+leaves no file behind.
 
 Pictures
 --------

@@ -1,4 +1,4 @@
-"""Blocks: primitives placed side by side, joined by met4 straps, inside optional guard rings."""
+"""Blocks: primitives placed in rows, joined by met4 straps and met3 spines, inside an optional guard ring."""
 
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -12,7 +12,9 @@ from remlay.route import via
 STRAP = 1200
 STRAP_SPACE = 800
 STRAP_MARGIN = 1000  # from the band's ends to the first and last strap
-GAP = 2000  # between neighbouring primitives
+GAP = 2000  # between neighbouring primitives, and between rows
+SPINE = 800  # met3 column that joins one net's straps in several rows
+SPINE_SPACE = 400
 RING_CLEARANCE = 1500  # from the primitives to the inside of a ring
 INTERNAL = "n_"
 
@@ -25,6 +27,7 @@ class Placed:
     dx: int
     dy: int
     connections: list[str]  # block nets, in the order of the primitive's ports
+    row: int = 0
 
     def stripes(self) -> list[tuple[str, Box]]:
         rename = dict(zip(self.views.ports, self.connections))
@@ -37,13 +40,16 @@ class Placed:
 
 @dataclass
 class Block:
-    """A cell of primitives in one row, an optional guard ring, and met4 straps for every net.
+    """A cell of primitives in rows, an optional guard ring, and met4 straps for every net.
 
-    Call row() once with every primitive, then guard() if the row needs a ring,
-    then straps(), then write(). `ports` are the block's pins in netlist order.
-    A net that is not a port must start with "n_"; it is wired like a port but
-    gets no pin. Each call checks what it can and raises ValueError before
-    anything is drawn or written, so a block never writes a wrong or partial view.
+    Call row() once for each row, bottom row first, then guard() if the rows
+    need a ring, then straps(), then write(). `ports` are the block's pins in
+    netlist order. A net that is not a port must start with "n_"; it is wired
+    like a port but gets no pin. Every row carries horizontal met4 straps for
+    the nets its primitives use, and a net used in several rows is joined by a
+    vertical met3 spine left of the rows (a ring net by the ring itself). Each
+    call checks what it can and raises ValueError before anything is drawn or
+    written, so a block never writes a wrong or partial view.
 
     Example:
         block = Block("bias", ["iref", "vbn", "vdd", "vss"])
@@ -57,6 +63,7 @@ class Block:
     placed: list[Placed] = field(default_factory=list)
     rings: list[tuple[GuardRing, Views, int, int]] = field(default_factory=list)
     strapped: list[str] = field(default_factory=list)
+    spines: list[tuple[str, Box]] | None = None
 
     def __post_init__(self):
         if not isinstance(self.name, str) or not NAME.match(self.name):
@@ -75,12 +82,15 @@ class Block:
     # placement
 
     def row(self, items) -> None:
-        """Place primitives left to right, bottoms aligned; each item is (instance, primitive, nets)."""
-        if self.placed:
-            raise ValueError(f"Block {self.name}: row() was called already; a block holds one row, "
-                             "so put every primitive into that one call")
+        """Place primitives left to right, bottoms aligned, GAP above the last row.
+
+        Each item is (instance, primitive, nets), nets in the order of primitive.ports.
+        """
         if self.strapped:
-            raise ValueError(f"Block {self.name}: row() after straps(); place primitives first")
+            raise ValueError(f"Block {self.name}: row() after straps(); place every row first")
+        if self.rings:
+            raise ValueError(f"Block {self.name}: row() after guard(); place every row first, "
+                             "since the ring is sized around them")
         items = list(items)
         if not items:
             raise ValueError(f"Block {self.name}: row() needs at least one (instance, primitive, nets)")
@@ -94,7 +104,7 @@ class Block:
             instance, primitive, connections = item
             if not isinstance(instance, str) or not NAME.match(instance):
                 raise ValueError(f"Block {self.name}: instance name {instance!r} must be a SPICE name")
-            if instance in instances:
+            if instance in instances or any(placed.instance == instance for placed in self.placed):
                 raise ValueError(f"Block {self.name}: instance name {instance!r} is used twice; "
                                  "give each placement its own name")
             instances.add(instance)
@@ -120,11 +130,12 @@ class Block:
                                  f"ports of {self.name}; add them to the ports, or name an internal "
                                  f"net {INTERNAL}...")
 
-        x = 0
+        number = self.placed[-1].row + 1 if self.placed else 0
+        x, y = 0, (self.inner_box().y1 + GAP if self.placed else 0)
         for instance, primitive, connections in items:
             result = self._views(primitive)
-            self.placed.append(Placed(instance, primitive, result, x, 0, list(connections)))
-            self.drawing.place(result.drawing, x, 0)
+            self.placed.append(Placed(instance, primitive, result, x, y, list(connections), number))
+            self.drawing.place(result.drawing, x, y)
             x += result.drawing.bbox().width + GAP
 
     @staticmethod
@@ -166,13 +177,16 @@ class Block:
         if ring_name in self.cells:
             raise ValueError(f"Block {self.name}: a primitive is named {ring_name!r}, the name of the "
                              "block's ring; rename the primitive")
-        inside = self.inner_box().grow(RING_CLEARANCE)
-        ring = GuardRing(ring_name, kind, inside.width / 1000, inside.height / 1000,
-                         ring_width_um=ring_width_um, double=double, net=net, outer_net=outer_net)
-        for ring_net in ring.ports:
+        probe = GuardRing(ring_name, kind, 1.0, 1.0, ring_width_um=ring_width_um, double=double,
+                          net=net, outer_net=outer_net)
+        for ring_net in probe.ports:
             if ring_net not in self.ports and not self._internal(ring_net):
                 raise ValueError(f"Block {self.name}: ring net {ring_net!r} is not a port of {self.name}; "
                                  f"add it to the ports, or name an internal net {INTERNAL}...")
+        self._plan_spines(probe.ports)
+        inside = self.inner_box().grow(RING_CLEARANCE)
+        ring = GuardRing(ring_name, kind, inside.width / 1000, inside.height / 1000,
+                         ring_width_um=ring_width_um, double=double, net=net, outer_net=outer_net)
         result = self._views(ring)
         # the ring cell was normalized: its hole starts one ring (or two) in from the origin
         hole_offset = self._hole_offset(ring)
@@ -190,12 +204,37 @@ class Block:
         return reach
 
     def inner_box(self) -> Box:
+        """The primitives and the spines."""
         if not self.placed:
             raise ValueError(f"Block {self.name}: nothing is placed yet; call row() first")
         box = self.placed[0].bbox()
         for item in self.placed[1:]:
             box = box.union(item.bbox())
+        for _, spine in self.spines or []:
+            box = box.union(spine)
         return box
+
+    def row_nets(self, number: int) -> list[str]:
+        """Nets strapped in one row: those its primitives use, in the order of nets()."""
+        used = {net for item in self.placed if item.row == number for net in item.connections}
+        return [net for net in self.nets() if net in used]
+
+    def _plan_spines(self, ring_nets) -> None:
+        """A met3 column left of the rows for each net used in several rows, but ring nets."""
+        if self.spines is not None:
+            return
+        rows = self.placed[-1].row + 1
+        shared = [net for net in self.nets() if net not in ring_nets
+                  and sum(net in self.row_nets(number) for number in range(rows)) > 1]
+        bottom = min(item.bbox().y0 for item in self.placed)
+        top = max(item.bbox().y1 for item in self.placed)
+        self.spines = []
+        x = -GAP
+        for net in reversed(shared):
+            spine = Box(x - SPINE, bottom, x, top)
+            self.drawing.add(tech.MET3, spine)
+            self.spines.insert(0, (net, spine))
+            x -= SPINE + SPINE_SPACE
 
     # wiring
 
@@ -208,53 +247,64 @@ class Block:
         stripes = [stripe for item in self.placed for stripe in item.stripes()]
         for ring, result, dx, dy in self.rings:
             stripes += [(pin.net, pin.box.moved(dx, dy)) for pin in result.drawing.pins]
-        return stripes
+        return stripes + list(self.spines or [])
 
     def straps(self) -> None:
-        """Horizontal met4 straps over the shared height of the primitives, one net after another."""
+        """Horizontal met4 straps over the shared height of each row, one net after another."""
         if not self.placed:
             raise ValueError(f"Block {self.name}: straps() before row(); place the primitives first")
         if self.strapped:
             raise ValueError(f"Block {self.name}: straps() was called already")
-        stripes = self.all_stripes()
-        reached = {net for net, _ in stripes}
-        missing = [net for net in self.nets() if net not in reached]
+        ring_nets = [net for ring, _, _, _ in self.rings for net in ring.ports]
+        used = {net for item in self.placed for net in item.connections}
+        missing = [net for net in self.nets() if net not in used and net not in ring_nets]
         if missing:
             raise ValueError(f"Block {self.name}: no primitive reaches port(s) {', '.join(missing)}; "
                              "connect each port to a primitive or drop it from the ports")
-        nets = self.nets()
-
-        lowest = max(self.placed, key=lambda item: item.bbox().y0)
-        shortest = min(self.placed, key=lambda item: item.bbox().y1)
-        bottom = lowest.bbox().y0 + STRAP_MARGIN
-        top = shortest.bbox().y1 - STRAP_MARGIN
-        ys = cut_positions(bottom, top, STRAP, STRAP_SPACE, 0) if top > bottom else []
-        if len(ys) < len(nets):
-            need = len(nets) * (STRAP + STRAP_SPACE) - STRAP_SPACE + 2 * STRAP_MARGIN
-            height = shortest.bbox().height
-            raise ValueError(f"Block {self.name}: {len(nets)} nets need a met4 strap each, which takes "
-                             f"{need / 1000:.2f} um of height across the row, but {shortest.instance} "
-                             f"({shortest.primitive.name}) is {height / 1000:.2f} um tall and leaves "
-                             f"room for {len(ys)}; make {shortest.instance} at least {need / 1000:.2f} um "
-                             "tall (more rows or wider fingers) or give the block fewer nets")
-
+        self._plan_spines(ring_nets)
+        stripes = self.all_stripes()
         left = min(box.x0 for _, box in stripes)
         right = max(box.x1 for _, box in stripes)
+
+        # check every row before drawing any strap
+        bands = []
+        for number in range(self.placed[-1].row + 1):
+            nets = self.row_nets(number)
+            if number == 0:
+                # nets that only the ring reaches take their straps in the bottom row
+                nets = [net for net in self.nets() if net in nets or net not in used]
+            members = [item for item in self.placed if item.row == number]
+            shortest = min(members, key=lambda item: item.bbox().height)
+            bottom = members[0].bbox().y0 + STRAP_MARGIN
+            top = shortest.bbox().y1 - STRAP_MARGIN
+            ys = cut_positions(bottom, top, STRAP, STRAP_SPACE, 0) if top > bottom else []
+            if len(ys) < len(nets):
+                need = len(nets) * (STRAP + STRAP_SPACE) - STRAP_SPACE + 2 * STRAP_MARGIN
+                height = shortest.bbox().height
+                raise ValueError(f"Block {self.name}: {len(nets)} nets of row {number} need a met4 strap "
+                                 f"each, which takes {need / 1000:.2f} um of height across the row, but "
+                                 f"{shortest.instance} ({shortest.primitive.name}) is {height / 1000:.2f} um "
+                                 f"tall and leaves room for {len(ys)}; make {shortest.instance} at least "
+                                 f"{need / 1000:.2f} um tall (more rows or wider fingers) or give the row "
+                                 "fewer nets")
+            bands.append((nets, ys))
+
         labelled = set()
-        for number, y in enumerate(ys):
-            y -= y % tech.GRID_NM
-            net = nets[number % len(nets)]
-            strap = Box(left, y, right, y + STRAP)
-            if net in self.ports:
-                self.drawing.pin(net, "met4", strap, label=net not in labelled)
-                labelled.add(net)
-            else:
-                self.drawing.add(tech.MET4, strap)
-            for stripe_net, stripe in stripes:
-                crossing = stripe.overlap(strap)
-                if stripe_net == net and crossing is not None:
-                    via(self.drawing, "met3", "met4", crossing)
-        self.strapped = nets
+        for nets, ys in bands:
+            for number, y in enumerate(ys):
+                y -= y % tech.GRID_NM
+                net = nets[number % len(nets)]
+                strap = Box(left, y, right, y + STRAP)
+                if net in self.ports:
+                    self.drawing.pin(net, "met4", strap, label=net not in labelled)
+                    labelled.add(net)
+                else:
+                    self.drawing.add(tech.MET4, strap)
+                for stripe_net, stripe in stripes:
+                    crossing = stripe.overlap(strap)
+                    if stripe_net == net and crossing is not None:
+                        via(self.drawing, "met3", "met4", crossing)
+        self.strapped = list(dict.fromkeys(net for nets, _ in bands for net in nets))
 
     # views
 

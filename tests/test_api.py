@@ -70,7 +70,7 @@ def test_ratios_take_any_sequence_of_ints(ratios):
 
 
 def test_outputs_take_a_list():
-    mirror = CurrentMirror("cm", "nfet_01v8", 2.0, 1.0, [1, 2, 3], outputs=["a", "b"])
+    mirror = CurrentMirror("cm", "nfet_01v8", 3.0, 1.0, [1, 2, 3], outputs=["a", "b"])
     assert mirror.outputs == ("a", "b")
 
 

@@ -44,10 +44,11 @@ def test_call_before_row(call):
         getattr(block, call)(*(("p", False, "b") if call == "guard" else ()))
 
 
-def test_second_row_is_refused():
+def test_row_after_guard_or_straps():
     block = Block("b", ["d", "g", "s", "b"])
-    block.row([("m1", nfet("m1"), ["d", "g", "s", "b"])])
-    with pytest.raises(ValueError, match="one row"):
+    block.row([("m1", nfet("m1", finger_width_um=8.0), ["d", "g", "s", "b"])])
+    block.guard("p", False, "b")
+    with pytest.raises(ValueError, match="row\\(\\) after guard\\(\\)"):
         block.row([("m2", nfet("m2"), ["d", "g", "s", "b"])])
     assert [item.instance for item in block.placed] == ["m1"]
 
@@ -202,3 +203,85 @@ def test_ring_width_reaches_the_ring():
     ring, _, _, _ = block.rings[0]
     assert ring == GuardRing("b_ring", "p", ring.inner_width_um, ring.inner_height_um, ring_width_um=2.0,
                              net="b")
+
+
+# rows stacked
+
+def two_rows(ring=False) -> Block:
+    lower, upper = nfet("lower", finger_width_um=8.0), nfet("upper", finger_width_um=8.0)
+    block = Block("stack", ["out", "g1", "g2", "vss"])
+    block.row([("lower", lower, ["n_mid", "g1", "vss", "vss"])])
+    block.row([("upper", upper, ["out", "g2", "n_mid", "vss"])])
+    if ring:
+        block.guard("p", False, "vss")
+    return block
+
+
+def test_second_row_sits_above_the_first():
+    block = two_rows()
+    lower, upper = block.placed
+    assert (lower.row, upper.row) == (0, 1)
+    assert upper.bbox().x0 == lower.bbox().x0 == 0
+    assert upper.bbox().y0 == lower.bbox().y1 + 2000
+
+
+def test_shared_net_gets_a_spine_joined_in_both_rows():
+    block = two_rows()
+    block.straps()
+    assert [net for net, _ in block.spines] == ["vss", "n_mid"]
+    assert block.row_nets(0) == ["g1", "vss", "n_mid"] and block.row_nets(1) == ["out", "g2", "vss", "n_mid"]
+    via3, met4 = region(block, tech.VIA3), region(block, tech.MET4)
+    for net in ("n_mid", "vss"):
+        spine = kdb.Region(dict(block.spines)[net].to_db())
+        straps = met4.interacting(via3 & spine)
+        assert straps.count() >= 2, net
+        for item in block.placed:
+            mine = kdb.Region()
+            for stripe_net, box in item.stripes():
+                if stripe_net == net:
+                    mine.insert(box.to_db())
+            assert not straps.interacting(via3 & mine).is_empty(), (net, item.instance)
+    # no via joins a spine to a strap of another net
+    for net, spine in block.spines:
+        others = [other for other, _ in block.spines if other != net]
+        for other in others:
+            other_straps = met4.interacting(via3 & kdb.Region(dict(block.spines)[other].to_db()))
+            assert other_straps.interacting(via3 & kdb.Region(spine.to_db())).is_empty()
+
+
+def test_ring_net_needs_no_spine():
+    block = two_rows(ring=True)
+    block.straps()
+    assert [net for net, _ in block.spines] == ["n_mid"]
+    ring = block.rings[0][1].drawing.bbox().moved(block.rings[0][2], block.rings[0][3])
+    spine = block.spines[0][1]
+    assert ring.x0 < spine.x0 and ring.y0 < spine.y0 and spine.y1 < ring.y1
+
+
+def test_one_row_has_no_spine():
+    block = cascode()
+    block.straps()
+    assert block.spines == []
+
+
+def test_instance_names_unique_across_rows():
+    block = two_rows()
+    with pytest.raises(ValueError, match="'upper' is used twice"):
+        block.row([("upper", nfet("third"), ["out", "g2", "n_mid", "vss"])])
+
+
+def test_short_upper_row_is_named():
+    block = Block("stack", ["out", "g1", "g2", "vss"])
+    block.row([("lower", nfet("lower", finger_width_um=8.0), ["n_mid", "g1", "vss", "vss"])])
+    block.row([("upper", nfet("upper", finger_width_um=2.0), ["out", "g2", "n_mid", "vss"])])
+    with pytest.raises(ValueError, match="4 nets of row 1 .* upper \\(upper\\)"):
+        block.straps()
+    assert region(block, tech.MET4).is_empty()
+
+
+def test_two_row_cell_writes(tmp_path):
+    block = two_rows(ring=True)
+    block.straps()
+    written = read_written(block.write(tmp_path, "tests"))
+    assert [cell for _, _, cell in written.spice["stack"].instances] == ["lower", "upper"]
+    assert list(written.lef.pins) == ["out", "g1", "g2", "vss"]

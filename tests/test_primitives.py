@@ -107,7 +107,7 @@ def test_bad_field(kind, changes, expect):
 
 COMMON_GOOD = [
     ("device", "nfet_01v8"), ("device", "pfet_01v8"),
-    ("finger_width_um", 1.0), ("finger_width_um", 24.0), ("finger_width_um", 1.005),
+    ("finger_width_um", 24.0), ("finger_width_um", 2.005),
     ("length_um", 0.15), ("length_um", 20.0), ("length_um", 0.155),
     ("dummies", 0), ("dummies", 4), ("guard", None), ("guard", "p"), ("guard", "n"),
     ("name", "_m"), ("name", "M9"),
@@ -124,7 +124,7 @@ GOOD = [good(kind, field, value) for kind in TRANSISTORS for field, value in COM
     good(DifferentialPair, "dummy_row_width_um", 1.0), good(DifferentialPair, "dummy_row_width_um", 24.0),
     good(CurrentMirror, "ratios", (1, 1)), good(CurrentMirror, "ratios", (500, 500)),
     good(CurrentMirror, "ratios", (1, 500)),
-    good(CurrentMirror, "outputs", ("a", "b"), ratios=(1, 2, 3)),
+    good(CurrentMirror, "outputs", ("a", "b"), ratios=(1, 2, 3), finger_width_um=2.5),
     good(GuardRing, "kind", "n"),
     good(GuardRing, "inner_width_um", 1.0), good(GuardRing, "inner_width_um", 2000.0),
     good(GuardRing, "inner_height_um", 1.0), good(GuardRing, "inner_height_um", 2000.0),
@@ -175,12 +175,26 @@ def test_repeated_net_names_field(kind, changes, net):
     assert any(f"{kind.__name__}.{field}" in str(error.value) for field in fields)
 
 
-@pytest.mark.parametrize("kind", TRANSISTORS)
-def test_narrowest_finger_fails_when_drawn(kind):
-    # 1.0 um passes the field check, but two met2 tracks with their space need 1.1 um
-    item = make(kind, finger_width_um=1.0)
-    with pytest.raises(ValueError, match="widen finger_width_um"):
-        item.build()
+# the narrowest finger holds one 0.4 um met2 track per source and drain net, 0.3 um apart
+NARROWEST = [
+    (Mos, {}, 1.1),
+    (DifferentialPair, {}, 1.8),
+    (CurrentMirror, {}, 1.8),
+    (CurrentMirror, dict(ratios=(1, 2, 3), outputs=("a", "b")), 2.5),
+]
+
+
+@pytest.mark.parametrize("kind, changes, width", NARROWEST, ids=lambda value: str(value))
+def test_narrowest_finger_builds(kind, changes, width):
+    make(kind, finger_width_um=width, **changes).build()
+
+
+@pytest.mark.parametrize("kind, changes, width", NARROWEST, ids=lambda value: str(value))
+def test_narrower_finger_is_refused(kind, changes, width):
+    narrower = round(width - 0.005, 3)
+    with pytest.raises(ValueError, match=rf"{kind.__name__}.finger_width_um = {narrower}: must be at least "
+                                         rf"{width:g} um"):
+        make(kind, finger_width_um=narrower, **changes)
 
 
 # SPICE view

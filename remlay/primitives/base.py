@@ -120,17 +120,24 @@ class Primitive:
                 need_name(owner, item.name, value)
 
     def write(self, build_dir: Path, generator: str | None = None) -> dict[str, Path]:
-        """Write build/gds, build/spice and build/lef for this primitive as a cell of its own."""
+        """Write build/gds, build/spice and build/lef for this primitive as a cell of its own.
+
+        Every text is made before the first file is written.
+        """
         generator = generator or f"remlay.{type(self).__name__}"
         result = self.build()
+        spice = views.header("*", generator) + result.spice
+        lef = views.lef_text(result.drawing, result.ports, generator)
+
         build_dir = Path(build_dir)
         paths = {
-            "gds": views.write_gds(result.drawing, build_dir / "gds" / f"{self.name}.gds"),
+            "gds": build_dir / "gds" / f"{self.name}.gds",
             "spice": build_dir / "spice" / f"{self.name}.spice",
             "lef": build_dir / "lef" / f"{self.name}.lef",
         }
+        views.write_gds(result.drawing, paths["gds"])
         paths["spice"].parent.mkdir(parents=True, exist_ok=True)
-        paths["spice"].write_text(views.header("*", generator) + result.spice)
+        paths["spice"].write_text(spice)
         paths["lef"].parent.mkdir(parents=True, exist_ok=True)
-        paths["lef"].write_text(views.lef_text(result.drawing, result.ports, generator))
+        paths["lef"].write_text(lef)
         return paths

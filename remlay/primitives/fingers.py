@@ -54,6 +54,11 @@ STRIPE_SPACE = 300
 EDGE = 300
 
 
+def narrowest_finger(nets: int) -> int:
+    """Finger width (nm) that holds a thin met2 track for each source and drain net of a row."""
+    return nets * (GATE_TRACK + TRACK_SPACE) - TRACK_SPACE
+
+
 @dataclass(frozen=True)
 class Gate:
     device: str  # netlist label; "dummy" for a tied-off finger

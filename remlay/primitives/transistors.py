@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from remlay import views
 from remlay.geometry import Drawing, nm
 from remlay.primitives.base import Primitive, Views, need_choice, need_distinct, need_int, need_name, need_number
-from remlay.primitives.fingers import DEVICES, Device, FingerArray, Gate, Row
+from remlay.primitives.fingers import DEVICES, Device, FingerArray, Gate, Row, narrowest_finger
 
 FINGER_WIDTH = (1.0, 24.0)  # upper end keeps every diffusion within 15 um of a tap (LU.2, LU.3)
 LENGTH = (0.15, 20.0)
@@ -18,6 +18,15 @@ def check_common(owner, self):
     need_number(owner, "length_um", self.length_um, *LENGTH, step=0.005)
     need_int(owner, "dummies", self.dummies, 0, 4)
     need_choice(owner, "guard", self.guard, GUARDS)
+
+
+def need_track_room(owner, self, nets: int):
+    """A row of `nets` source and drain nets needs a met2 track for each."""
+    narrowest = narrowest_finger(nets) / 1000
+    if self.finger_width_um < narrowest:
+        raise ValueError(f"{owner}.finger_width_um = {self.finger_width_um!r}: must be at least "
+                         f"{narrowest:g} um, so that each row holds a met2 track for each of its {nets} "
+                         "source and drain nets")
 
 
 def dummy_gates(count: int, net: str) -> tuple[Gate, ...]:
@@ -64,7 +73,7 @@ class Mos(Primitive):
 
     name: cell and subcircuit name, a SPICE name.
     device: "nfet_01v8" or "pfet_01v8".
-    finger_width_um: width of one finger, 1.0 to 24.0 um on a 5 nm step.
+    finger_width_um: width of one finger, 1.1 to 24.0 um on a 5 nm step.
     length_um: gate length, 0.15 to 20.0 um on a 5 nm step.
     fingers: total fingers of the transistor (1 to 2000), so the drawn width is
         fingers x finger_width_um; dummies are not counted.
@@ -96,6 +105,7 @@ class Mos(Primitive):
         self.coerce()
         self.check_names()
         check_common(owner, self)
+        need_track_room(owner, self, 2)
         need_int(owner, "fingers", self.fingers, 1, 2000)
         need_int(owner, "rows", self.rows, 1, 64)
         if self.fingers % self.rows:
@@ -133,7 +143,7 @@ class DifferentialPair(Primitive):
 
     name: cell and subcircuit name, a SPICE name.
     device: "nfet_01v8" or "pfet_01v8".
-    finger_width_um: width of one finger, 1.0 to 24.0 um on a 5 nm step.
+    finger_width_um: width of one finger, 1.8 to 24.0 um on a 5 nm step.
     length_um: gate length, 0.15 to 20.0 um on a 5 nm step.
     fingers: fingers of each side (2 to 2000), a multiple of 2 x rows, so each
         side is fingers x finger_width_um wide.
@@ -170,6 +180,7 @@ class DifferentialPair(Primitive):
         self.coerce()
         self.check_names()
         check_common(owner, self)
+        need_track_room(owner, self, 3)
         need_int(owner, "fingers", self.fingers, 2, 2000)
         need_int(owner, "rows", self.rows, 1, 64)
         need_choice(owner, "pattern", self.pattern, PATTERNS)
@@ -228,7 +239,8 @@ class CurrentMirror(Primitive):
 
     name: cell and subcircuit name, a SPICE name.
     device: "nfet_01v8" or "pfet_01v8".
-    finger_width_um: width of one finger, 1.0 to 24.0 um on a 5 nm step.
+    finger_width_um: width of one finger on a 5 nm step, up to 24.0 um and at least
+        0.7 um per output plus 1.1 um (1.8 um for one output).
     length_um: gate length, 0.15 to 20.0 um on a 5 nm step.
     ratios: units of two fingers for each device, reference first, each 1 to
         500; any sequence of whole numbers. (1, 4) draws a two-finger reference
@@ -273,6 +285,7 @@ class CurrentMirror(Primitive):
         need_distinct(owner, [("reference", self.reference),
                               *((f"outputs[{index}]", net) for index, net in enumerate(self.outputs)),
                               ("source", self.source)])
+        need_track_room(owner, self, len(self.outputs) + 2)
 
     @property
     def ports(self) -> list[str]:

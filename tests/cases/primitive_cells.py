@@ -83,6 +83,22 @@ def cascode_internal_net() -> Block:
     return block
 
 
+def five_transistor_ota() -> Block:
+    tail = CurrentMirror("ota_tail", "nfet_01v8", 12.0, 1.0, (1, 2), reference="ibias",
+                         outputs=("n_tail",), source="vss", body="vss", guard="p")
+    pair = DifferentialPair("ota_pair", "nfet_01v8", 6.0, 0.5, 8, rows=2, drain_a="n_fold",
+                            gate_a="inp", drain_b="out", gate_b="inn", source="n_tail", body="vss",
+                            guard="p")
+    load = CurrentMirror("ota_load", "pfet_01v8", 8.0, 1.0, (1, 1), reference="n_fold",
+                         outputs=("out",), source="vdd", body="vdd", guard="p")
+    block = Block("ota_two_rows", ["inp", "inn", "out", "ibias", "vdd", "vss"])
+    block.row([("tail", tail, tail.ports), ("pair", pair, pair.ports)])
+    block.row([("load", load, load.ports)])
+    block.guard("p", True, "vss", outer_net="vdd")
+    block.straps()
+    return block
+
+
 CELLS = {
     "case_pair_in_n_ring": pair_in_n_ring,
     "case_nfet_in_double_n_ring": nfet_in_double_n_ring,
@@ -92,6 +108,7 @@ CELLS = {
     "ring_n_around_pfet": ring_n_around_pfet,
     "ring_p_around_nfet": ring_p_around_nfet,
     "block_internal_net": cascode_internal_net,
+    "ota_two_rows": five_transistor_ota,
 }
 
 

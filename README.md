@@ -11,7 +11,7 @@ so the netlist and the layout cannot disagree on a size.
 | `Mos` | a multi-finger `nfet_01v8` or `pfet_01v8`, fingers split over rows, with end dummies |
 | `DifferentialPair` | two transistors with a common source, 2-D common centroid (ABBA/BAAB) or interdigitated, with dummy fingers and dummy rows |
 | `CurrentMirror` | a diode-connected reference and outputs in integer ratios, interleaved, with dummies |
-| `GuardRing` | a closed, contacted p-tap ring or n-tap ring in an n well, single or double |
+| `GuardRing` | a closed, contacted p-tap ring, or an n-tap ring in a ring of n well, single or double |
 
 Transistor primitives are drawn as rows of fingers with the gates contacted at
 both ends, tap strips between the rows, met2 tracks along the rows and met3
@@ -24,16 +24,60 @@ a CR-(RC)^2 shaper. The cells built so far are the A0 input array
 (`pa_input_array`) and its tail bias (`pa_tail_mirror`). `doc/` holds the design
 notes and the design review.
 
+## Usage
+
+Every public name is importable from `remlay`. This example places a 1:4
+mirror and its cascode in one row inside a p-tap ring, joins them through the
+internal net `n_copy`, and writes the three views under `build/`:
+
+```python
+from remlay import Block, CurrentMirror, Mos
+
+mirror = CurrentMirror("sink_mirror", "nfet_01v8", finger_width_um=8.0, length_um=1.0,
+                       ratios=(1, 4), reference="iref", outputs=("n_copy",),
+                       source="vss", body="vss", guard="p")
+cascode = Mos("sink_cascode", "nfet_01v8", finger_width_um=8.0, length_um=0.5, fingers=8,
+              drain="out", gate="vcasc", source="n_copy", body="vss", guard="p")
+
+block = Block("current_sink", ["iref", "out", "vcasc", "vss"])
+block.row([("mirror", mirror, mirror.ports), ("cascode", cascode, cascode.ports)])
+block.guard("p", double=False, net="vss")
+block.straps()
+paths = block.write("build", "the README example")
+print(paths)
+```
+
+A net that is not a port must start with `n_`. It is strapped like a port but
+gets no pin. Every mistake that would give a wrong view (two parameter sets
+under one name, a call out of order, too little height for the straps) raises
+`ValueError` with what to change, before any file is written. The parameters,
+units and limits of each primitive are in `doc/primitives.rst`.
+
 ## Set-up
 
 On a fresh machine of the project's kind (Debian with the SKY130 kit under
 `$PDK_ROOT`, Magic, Netgen, KLayout and ngspice):
 
     make          # installs the Python packages, then builds every view into build/
-    make test     # unit tests, then the whole sign-off
+    make test     # unit tests, then the whole sign-off of both configurations
+
+`make` installs remlay in editable mode into the interpreter that `PYTHON`
+names (`python3` by default). To keep the system Python unchanged, make a
+virtual environment and name its interpreter. `make` then installs `klayout`,
+`numpy` and `pytest` into it from PyPI:
+
+    python3 -m venv .venv
+    make PYTHON=.venv/bin/python test
+
+`make test` runs `signoff run` on `signoff/channel_hg50.toml` and then on
+`signoff/primitives.toml`, each with `-j` set to every processor of the
+machine (`nproc --all`, which ignores `OMP_NUM_THREADS`). Each ngspice run
+still uses one thread. Set `JOBS=N` to use fewer. `make test` exits 0 when a
+run ends `SIGNOFF OPEN`, because then every open item is listed in
+`signoff/pending`. It fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
 
 `.ci/run` does the same from a clean clone, installing any missing Debian
-package first.
+package first, and prints the time of each step.
 
 ## Tools
 
@@ -58,8 +102,8 @@ no package that is not served, so none is replaced.
 | `remlay/` | `tech.py` (layers and rule values with their kit rule names), `geometry.py`, `route.py`, `views.py`, `block.py`, `primitives/`, `checks/` |
 | `blocks/` | the cells of the channel, and `blocks.build`, which writes every view |
 | `benches/` | ngspice decks run by `signoff` |
-| `signoff/` | the configuration, the copy of the locked limits, and `pending` |
-| `tests/` | pytest; `tests/cases/` holds inputs we write, `tests/faults/` the planted faults |
+| `signoff/` | the configurations (`channel_hg50.toml` for the channel, `primitives.toml` for the library's own cells), the copy of the locked limits, and `pending` |
+| `tests/` | pytest; `tests/cases/` holds inputs we write (among them the primitive cells that `primitives.toml` signs off), `tests/faults/` the planted faults |
 | `views/` | committed SPICE and LEF views, checked against the build by `signoff` |
 | `doc/` | design notes and `design_review.rst` |
 
