@@ -121,3 +121,12 @@ def test_cases_build(tmp_path):
     for name, make in primitive_cells.CELLS.items():
         paths = make().write(tmp_path, primitive_cells.GENERATOR)
         assert paths["gds"].exists(), name
+
+
+@pytest.mark.parametrize("double", [False, True])
+def test_narrowest_n_ring_well_is_wide_enough(double):
+    kind = "p" if double else "n"
+    ring = GuardRing("gr", kind, 5.0, 3.0, ring_width_um=0.5, double=double)
+    well = flat(ring.build().drawing, tech.NWELL)
+    assert not well.is_empty()
+    assert well.width_check(tech.rule("nwell.1")).is_empty()
