@@ -53,22 +53,22 @@ def mirror_offgrid_length() -> CurrentMirror:
     return CurrentMirror("c28", "pfet_01v8", 2.485, 0.235, (1, 6), guard="n")
 
 
-def ring_n_around_pfet() -> Block:
-    pfet = Mos("ring_n_pfet", "pfet_01v8", 4.0, 0.5, 4, body="vdd", guard="n")
-    block = Block("ring_n_around_pfet", ["d", "g", "s", "vdd"])
-    block.row([("m1", pfet, ["d", "g", "s", "vdd"])])
-    block.guard("n", False, "vdd")
+def ringed_mos(name: str, mos: str, device: str, kind: str, rail: str) -> Block:
+    """One transistor in a single ring of `kind`, its body and the ring on `rail`."""
+    item = Mos(mos, device, 4.0, 0.5, 4, body=rail, guard=kind)
+    block = Block(name, ["d", "g", "s", rail])
+    block.row([("m1", item, ["d", "g", "s", rail])])
+    block.guard(kind, False, rail)
     block.straps()
     return block
+
+
+def ring_n_around_pfet() -> Block:
+    return ringed_mos("ring_n_around_pfet", "ring_n_pfet", "pfet_01v8", "n", "vdd")
 
 
 def ring_p_around_nfet() -> Block:
-    nfet = Mos("ring_p_nfet", "nfet_01v8", 4.0, 0.5, 4, body="vss", guard="p")
-    block = Block("ring_p_around_nfet", ["d", "g", "s", "vss"])
-    block.row([("m1", nfet, ["d", "g", "s", "vss"])])
-    block.guard("p", False, "vss")
-    block.straps()
-    return block
+    return ringed_mos("ring_p_around_nfet", "ring_p_nfet", "nfet_01v8", "p", "vss")
 
 
 def cascode_internal_net() -> Block:

@@ -48,7 +48,8 @@ print(paths)
 ```
 
 A net that is not a port must start with `n_`. It is strapped like a port but
-gets no pin. Every mistake that would give a wrong view (two parameter sets
+gets no pin. Each further `row()` call places a row above the last one, and a
+net used in several rows is joined by a met3 spine left of the rows. Every mistake that would give a wrong view (two parameter sets
 under one name, a call out of order, too little height for the straps) raises
 `ValueError` with what to change, before any file is written. The parameters,
 units and limits of each primitive are in `doc/primitives.rst`.
