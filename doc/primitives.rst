@@ -394,9 +394,10 @@ GuardRing
 ``GuardRing`` is a closed tap ring around a rectangular hole. A ``"p"`` ring
 is tap under psdm in the substrate. An ``"n"`` ring is tap under nsdm in an
 n well that is itself a ring, so the hole keeps the well of whatever sits in
-it. The ring is contacted along the centre line of every side with licon
-and mcon, and li1, met1, met2 and met3 cover the whole ring with vias
-between them. Every side is a met3 pin. With ``double=True`` a ring of the
+it. Every side is filled with licon and mcon arrays at their minimum pitch
+(one line along a 0.5 um ring, several across a wider one), and li1, met1,
+met2 and met3 cover the whole ring with vias between them. Every side is a
+met3 pin. With ``double=True`` a ring of the
 other kind is drawn outside the first, far enough out to keep the well,
 implant and met3 spacings between the two. The subcircuit holds no devices
 and has the ring nets as its ports (``net``, then ``outer_net`` for a double

@@ -69,6 +69,9 @@ class Block:
         if not isinstance(self.name, str) or not NAME.match(self.name):
             raise ValueError(f"Block.name = {self.name!r}: must be a SPICE name "
                              "(a letter or _, then letters, digits or _)")
+        if isinstance(self.ports, str) or not hasattr(self.ports, "__iter__"):
+            raise ValueError(f"Block {self.name}: ports = {self.ports!r} must be a list of net names, "
+                             "such as ['in', 'out', 'vdd', 'vss']")
         self.ports = list(self.ports)
         for port in self.ports:
             if not isinstance(port, str) or not NAME.match(port):
@@ -119,6 +122,9 @@ class Block:
                                  f"({cells[name]!r} and {primitive!r}); give each parameter set "
                                  "its own name")
             cells[name] = primitive
+            if isinstance(connections, str) or not hasattr(connections, "__iter__"):
+                raise ValueError(f"Block {self.name}: nets of {instance} = {connections!r} must be a list "
+                                 f"with one net for each of its ports {primitive.ports}")
             connections = list(connections)
             if len(connections) != len(primitive.ports):
                 raise ValueError(f"Block {self.name}: {instance} has ports {primitive.ports}, "
@@ -285,8 +291,8 @@ class Block:
                                  f"each, which takes {need / 1000:.2f} um of height across the row, but "
                                  f"{shortest.instance} ({shortest.primitive.name}) is {height / 1000:.2f} um "
                                  f"tall and leaves room for {len(ys)}; make {shortest.instance} at least "
-                                 f"{need / 1000:.2f} um tall (more rows or wider fingers) or give the row "
-                                 "fewer nets")
+                                 f"{need / 1000:.2f} um tall ({self._taller(shortest.primitive)}) or give "
+                                 "the row fewer nets")
             bands.append((nets, ys))
 
         labelled = set()
@@ -305,6 +311,12 @@ class Block:
                     if stripe_net == net and crossing is not None:
                         via(self.drawing, "met3", "met4", crossing)
         self.strapped = list(dict.fromkeys(net for nets, _ in bands for net in nets))
+
+    @staticmethod
+    def _taller(primitive) -> str:
+        if hasattr(primitive, "rows"):
+            return "wider fingers or more rows"
+        return "wider fingers"
 
     # views
 

@@ -123,6 +123,7 @@ def test_primitive_named_as_block_or_ring(name):
 
 @pytest.mark.parametrize("ports, expect", [
     (["d", "d"], "listed twice"), (["1d"], "SPICE name"), (["d", None], "SPICE name"),
+    ("d g s vss", "must be a list of net names"), (None, "must be a list of net names"),
 ])
 def test_bad_ports(ports, expect):
     with pytest.raises(ValueError, match=expect):
@@ -285,3 +286,23 @@ def test_two_row_cell_writes(tmp_path):
     written = read_written(block.write(tmp_path, "tests"))
     assert [cell for _, _, cell in written.spice["stack"].instances] == ["lower", "upper"]
     assert list(written.lef.pins) == ["out", "g1", "g2", "vss"]
+
+
+@pytest.mark.parametrize("nets", ["dgsb", None])
+def test_nets_as_one_string(nets):
+    block = Block("b", ["d", "g", "s", "b"])
+    with pytest.raises(ValueError, match="must be a list with one net for each of its ports"):
+        block.row([("m1", nfet("m"), nets)])
+
+
+@pytest.mark.parametrize("short, advice", [
+    (lambda: nfet("short", finger_width_um=2.0), "wider fingers or more rows"),
+    (lambda: CurrentMirror("short", "nfet_01v8", 2.0, 0.5, (1, 1), reference="g", outputs=("d",),
+                           source="s", body="b"), r"wider fingers\)"),
+])
+def test_strap_advice_fits_the_primitive(short, advice):
+    block = Block("b", ["d", "g", "s", "b", "d2"])
+    block.row([("tall1", nfet("tall", finger_width_um=24.0), ["d2", "g", "s", "b"]),
+               ("short1", short(), short().ports)])
+    with pytest.raises(ValueError, match=advice):
+        block.straps()

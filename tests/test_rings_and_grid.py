@@ -7,6 +7,7 @@ import klayout.db as kdb
 import pytest
 
 from remlay import Block, CurrentMirror, DifferentialPair, GuardRing, Mos, tech, views
+from remlay.checks import guard_ring
 from remlay.primitives.fingers import BAR_MIN
 
 sys.path.insert(0, str(Path(__file__).parent / "cases"))
@@ -130,3 +131,28 @@ def test_narrowest_n_ring_well_is_wide_enough(double):
     well = flat(ring.build().drawing, tech.NWELL)
     assert not well.is_empty()
     assert well.width_check(tech.rule("nwell.1")).is_empty()
+
+
+# our guard-ring check on wide rings
+
+@pytest.mark.parametrize("width", [0.5, 2.0, 4.0, 4.005, 10.0])
+def test_wide_ring_is_contacted_near_the_hole(tmp_path, width):
+    block = Block("ringed", ["d", "g", "s", "vss"])
+    block.row([("m1", Mos("m", "nfet_01v8", 4.0, 0.5, 4, body="vss", guard="p"), ["d", "g", "s", "vss"])])
+    block.guard("p", False, "vss", ring_width_um=width)
+    block.straps()
+    result = guard_ring.check(block.write(tmp_path, "tests")["gds"], "ringed", 1)
+    assert result.passed, result.lines()
+
+
+RINGED_CASES = {
+    "case_nfet_in_double_n_ring": 1, "case_pfet_in_wide_double_p_ring": 1, "case_pfet_in_3um_double_p_ring": 1,
+    "ring_n_around_pfet": 1, "ring_p_around_nfet": 1, "ota_two_rows": 3,
+}
+
+
+@pytest.mark.parametrize("name", RINGED_CASES)
+def test_ringed_cases_pass_guard_check(tmp_path, name):
+    paths = primitive_cells.CELLS[name]().write(tmp_path, primitive_cells.GENERATOR)
+    result = guard_ring.check(paths["gds"], name, RINGED_CASES[name])
+    assert result.passed, result.lines()

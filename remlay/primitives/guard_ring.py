@@ -40,21 +40,20 @@ def ring(drawing: Drawing, hole: Box, width: int, kind: str, net: str, labels: b
         for side in frame(outer.grow(WELL_TAP), hole.grow(-WELL_TAP)):
             drawing.add(tech.NWELL, side)
 
-    # contacts along the centre line of each side
+    # contacts over the whole of each side
+    # A wide ring is contacted across its width, so the tap next to the hole is
+    # never more than a contact pitch from a contact.
     for side in sides:
         along_x = side.width >= side.height
         start, stop = (side.x0, side.x1) if along_x else (side.y0, side.y1)
-        across = (side.y0 + side.y1) // 2 if along_x else (side.x0 + side.x1) // 2
-        across -= across % tech.GRID_NM
-        low = across - CONTACT // 2
-        for position in cut_positions(start, stop, CONTACT, CONTACT_SPACE, TAP_END):
-            box = (Box(position, low, position + CONTACT, low + CONTACT) if along_x
-                   else Box(low, position, low + CONTACT, position + CONTACT))
-            drawing.add(tech.LICON, box)
-        for position in cut_positions(start, stop, MCON, MCON_SPACE, MET1_END):
-            box = (Box(position, low, position + MCON, low + MCON) if along_x
-                   else Box(low, position, low + MCON, position + MCON))
-            drawing.add(tech.MCON, box)
+        low, high = (side.y0, side.y1) if along_x else (side.x0, side.x1)
+        for cut, size, space, margin in ((tech.LICON, CONTACT, CONTACT_SPACE, TAP_END),
+                                         (tech.MCON, MCON, MCON_SPACE, MET1_END)):
+            for across in cut_positions(low, high, size, space, margin):
+                for position in cut_positions(start, stop, size, space, margin):
+                    box = (Box(position, across, position + size, across + size) if along_x
+                           else Box(across, position, across + size, position + size))
+                    drawing.add(cut, box)
         drawing.add(tech.LI, side)
         drawing.add(tech.MET1, side)
         via(drawing, "met1", "met3", side)
