@@ -138,8 +138,8 @@ class Block:
 
         number = self.placed[-1].row + 1 if self.placed else 0
         x, y = 0, (self.inner_box().y1 + GAP if self.placed else 0)
-        for instance, primitive, connections in items:
-            result = self._views(primitive)
+        results = [self._views(primitive) for _, primitive, _ in items]
+        for (instance, primitive, connections), result in zip(items, results):
             self.placed.append(Placed(instance, primitive, result, x, y, list(connections), number))
             self.drawing.place(result.drawing, x, y)
             x += result.drawing.bbox().width + GAP
