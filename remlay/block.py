@@ -164,7 +164,7 @@ class Block:
 
     def guard(self, kind: str, double: bool, net: str, outer_net: str | None = None,
               ring_width_um: float = 0.5) -> None:
-        """A GuardRing around the row, RING_CLEARANCE nm clear of every primitive.
+        """A GuardRing around every row and spine, RING_CLEARANCE nm clear of them.
 
         kind, double and ring_width_um are as in GuardRing; net and outer_net must be
         ports or internal nets. outer_net defaults to vdd for an outer n ring and vss
