@@ -84,6 +84,9 @@ class Views:
     drawing: Drawing
     ports: list[str]
     spice: str  # one .subckt
+    # (y0, y1) in the drawing's own nm where a block may run met4 straps across
+    # the whole width; None means anywhere (a primitive with no met4 of its own)
+    strap_band: tuple[int, int] | None = None
 
 
 def as_tuple(owner, field, value, example):
