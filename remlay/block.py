@@ -37,6 +37,14 @@ class Placed:
     def bbox(self) -> Box:
         return self.views.drawing.bbox().moved(self.dx, self.dy)
 
+    def band(self) -> tuple[int, int]:
+        """Heights where straps may cross this primitive, in block nm."""
+        if self.views.strap_band is None:
+            box = self.bbox()
+            return box.y0, box.y1
+        y0, y1 = self.views.strap_band
+        return y0 + self.dy, y1 + self.dy
+
 
 @dataclass
 class Block:
@@ -280,13 +288,24 @@ class Block:
                 # nets that only the ring reaches take their straps in the bottom row
                 nets = [net for net in self.nets() if net in nets or net not in used]
             members = [item for item in self.placed if item.row == number]
-            shortest = min(members, key=lambda item: item.bbox().height)
-            bottom = members[0].bbox().y0 + STRAP_MARGIN
-            top = shortest.bbox().y1 - STRAP_MARGIN
+            shortest = min(members, key=lambda item: item.band()[1] - item.band()[0])
+            bottom = max(item.band()[0] for item in members) + STRAP_MARGIN
+            top = min(item.band()[1] for item in members) - STRAP_MARGIN
             ys = cut_positions(bottom, top, STRAP, STRAP_SPACE, 0) if top > bottom else []
             if len(ys) < len(nets):
                 need = len(nets) * (STRAP + STRAP_SPACE) - STRAP_SPACE + 2 * STRAP_MARGIN
-                height = shortest.bbox().height
+                height = shortest.band()[1] - shortest.band()[0]
+                banded = [item for item in members if item.views.strap_band is not None]
+                if banded:
+                    common = max(top - bottom + 2 * STRAP_MARGIN, 0)
+                    bands_text = ", ".join(f"{item.instance} {(item.band()[0] - item.dy) / 1000:.2f} to "
+                                           f"{(item.band()[1] - item.dy) / 1000:.2f} um" for item in banded)
+                    raise ValueError(f"Block {self.name}: {len(nets)} nets of row {number} need a met4 strap "
+                                     f"each, which takes {need / 1000:.2f} um of height across the row, but "
+                                     f"the row's strap bands ({bands_text}, from each primitive's bottom) "
+                                     f"overlap the other primitives over {common / 1000:.2f} um; give "
+                                     "that primitive a taller strap band, place it in a row of its own, "
+                                     "or give the row fewer nets")
                 raise ValueError(f"Block {self.name}: {len(nets)} nets of row {number} need a met4 strap "
                                  f"each, which takes {need / 1000:.2f} um of height across the row, but "
                                  f"{shortest.instance} ({shortest.primitive.name}) is {height / 1000:.2f} um "

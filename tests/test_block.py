@@ -1,5 +1,7 @@
 """Block: order of calls, names, internal nets and straps, and that nothing is written on an error."""
 
+import dataclasses
+
 import klayout.db as kdb
 import pytest
 
@@ -306,3 +308,40 @@ def test_strap_advice_fits_the_primitive(short, advice):
                ("short1", short(), short().ports)])
     with pytest.raises(ValueError, match=advice):
         block.straps()
+
+
+# strap bands
+
+class Banded:
+    """A Mos whose views allow straps only between `low` and `high` nm of its own height."""
+
+    def __init__(self, mos, low, high):
+        self.mos, self.low, self.high = mos, low, high
+        self.name, self.ports = mos.name, mos.ports
+
+    def build(self, labels=True):
+        result = self.mos.build(labels=labels)
+        return dataclasses.replace(result, strap_band=(self.low, self.high))
+
+
+def banded_block(low, high) -> Block:
+    tall = nfet("tall", finger_width_um=20.0)
+    block = Block("banded", ["d", "g", "s", "b"])
+    block.row([("m1", Banded(tall, low, high), ["d", "g", "s", "b"]),
+               ("m2", nfet("short", finger_width_um=20.0), ["d", "g", "s", "b"])])
+    return block
+
+
+def test_straps_stay_in_the_band():
+    block = banded_block(2000, 12000)
+    block.straps()
+    straps = region(block, tech.MET4).merged()
+    assert straps.count() == 4
+    assert straps.bbox().bottom >= 2000 + 1000 and straps.bbox().top <= 12000 - 1000
+
+
+def test_band_too_short_names_it():
+    block = banded_block(2000, 8000)
+    with pytest.raises(ValueError, match=r"strap bands \(m1 2\.00 to 8\.00 um"):
+        block.straps()
+    assert region(block, tech.MET4).is_empty()
