@@ -518,3 +518,466 @@ pictures are remade from the repository root, with ``PDK_ROOT`` set, by::
 
 An output directory can be given as the first argument, and the default is
 ``doc/primitives``.
+
+ResistorArray
+-------------
+
+``ResistorArray`` is a set of matched ``res_high_po`` resistors built from
+equal units. Each unit is a straight poly strip of ``width_um`` by
+``length_um`` with a contact head at each end, and the units lie side by side
+as vertical strips on one grid. The grid is filled by
+``common_centroid(units, columns)``, so every resistor with an even number of
+units has its centroid exactly at the centre of the array, and one with an odd
+number is off the centre by a fraction of a unit pitch. Every row ends in
+``dummies`` dummy units, and a grid of more than one row gets a dummy row below
+and above it. A spare place in the grid also takes a dummy. Dummies have both
+ends on ``body``.
+
+With ``connection="series"`` the units of a resistor are chained end to end,
+and the subcircuit names the inner nodes of the chain ``r0_1``, ``r0_2`` and
+so on. With ``"parallel"`` all first ends are joined, and so are all second
+ends. Several resistors may share an end net, so a divider is
+``ends=(("top", "mid"), ("mid", "bot"))``. The subcircuit ports are the
+distinct end nets in order of appearance, then ``body``. We allow ``body`` as
+an end net too, because a resistor to ground is common, and it then appears
+once among the ports. The netlist has one line per unit, dummies included,
+exactly as Magic extracts them::
+
+    XR0_1 r0_1 b0 vss sky130_fd_pr__res_high_po_1p41 l=4
+
+Each row has horizontal met2 lanes below and above it, the same number for
+every row, so the rows sit on one pitch. A port, or a chain node that goes on
+in another row, gets a lane across the whole array wherever it is used, and
+vertical met3 stripes join those lanes. The other chain nodes turn on short
+met2 segments within their row. A met1 stub joins each contact head to its
+lane. A p-tap strip on ``body`` runs below and above the array, so Magic ties
+the substrate terminal of every unit to ``body``. The met3 stripes of the
+ports are the pins and run over the whole height of the cell, and the cell
+holds no met4, so a ``Block`` can strap it at any height.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 6 22 10 44
+
+   * - Field
+     - Unit
+     - Allowed
+     - Default
+     - Meaning
+   * - ``name``
+     -
+     - SPICE name
+     - required
+     - cell, subcircuit and macro name
+   * - ``width_um``
+     - um
+     - 0.35, 0.69, 1.41, 2.85, 5.73
+     - required
+     - strip width, which picks the kit subcircuit
+   * - ``length_um``
+     - um
+     - 0.51 to 200.0
+     - required
+     - length of each unit as Magic reads it (the res marker)
+   * - ``units``
+     -
+     - 1 to 16 resistors, each 1 to 500, 2000 in all
+     - required
+     - units of each resistor
+   * - ``connection``
+     -
+     - ``"series"``, ``"parallel"``
+     - ``"series"``
+     - how the units of one resistor are joined
+   * - ``ends``
+     -
+     - one pair of SPICE names per resistor, the two different
+     - ``()``, giving ``a0``, ``b0``, ``a1``, ...
+     - first and second end of each resistor
+   * - ``body``
+     -
+     - SPICE name
+     - ``"vss"``
+     - taps, substrate terminal of every unit, both ends of every dummy
+   * - ``dummies``
+     -
+     - 1 to 4
+     - 1
+     - dummy units at each end of every row
+   * - ``columns``
+     -
+     - 0 to the number of units, at most 64 rows
+     - 0
+     - units per row of the grid, 0 for a single row
+
+In series, no end net and not ``body`` may take the name of an inner node.
+
+How Magic reads the device
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+We drew single units with klayout.db and read them into Magic 8.3.629 with the
+kit's tech file, then ran ``extract all`` and ``ext2spice lvs`` as ``signoff``
+does. A 1.41 x 8 um unit with a p-tap beside it came out as
+``X0 b a vss sky130_fd_pr__res_high_po_1p41 l=8``. These are the facts the
+primitive is drawn to.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Question
+     - Finding
+   * - Layers of the device
+     - Poly (66/20) under the res marker (66/13), rpm (86/20), psdm (94/20)
+       and npc (95/20) is the resistor body. Poly under rpm beyond the marker
+       is the contact head, and Magic grows the head 80 nm back into the body.
+   * - ``l``
+     - The length of the res marker. Magic measures the body less 80 nm at
+       each end and adds 0.16 um back. Moving the licons 0.5 um away from the
+       marker still gave ``l=8``.
+   * - Width
+     - The strip width picks one of the five subcircuits. The tech file asks
+       for 1.40 < w < 1.42 (and so on), and in our runs 1.40 and 0.34 um still
+       gave ``_1p41`` and ``_0p35``, while 1.39, 1.42 and 0.36 um gave the
+       generic ``sky130_fd_pr__res_high_po w=... l=...``, which no netlist of
+       ours names. The primitive draws the exact widths.
+   * - Terminal order
+     - The upper end of a vertical strip first, then the lower end, then the
+       substrate. Net names do not change the order.
+   * - Substrate terminal
+     - The net of a p-tap in the same substrate. With no tap, Magic names it
+       ``VSUBS``.
+   * - Contact head
+     - At least 2.08 um of poly beyond the marker, so that Magic's head
+       reaches the 2.16 um of rule licon.1c + li.5. The licon slots are
+       0.19 x 2.0 um, 0.08 um inside the poly, as Magic cuts them for its own
+       device (one slot at 0.35 and 0.69 um, two at 1.41, three and six
+       across the strip at 2.85 and 5.73 um).
+   * - Shortest unit
+     - 0.51 um. Magic checks the 0.35 um width of the body (P+ poly.1a) along
+       the strip too, and a 0.5 um unit fails it.
+
+The model files of the kit (``libs.ref/sky130_fd_pr/spice``) give each unit
+R(l) = rcon + rsheet l, with l in um. Their mismatch terms are
+``body_pelgrom`` for the body and ``rend_mm`` for the ends.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 14 18 14 14
+
+   * - Width (um)
+     - Subcircuit
+     - rcon (ohm)
+     - rsheet (ohm/um)
+     - body_pelgrom
+     - rend_mm
+   * - 0.35
+     - ``sky130_fd_pr__res_high_po_0p35``
+     - 589.99
+     - 1112.41
+     - 0.0347
+     - 0.085
+   * - 0.69
+     - ``sky130_fd_pr__res_high_po_0p69``
+     - 389.90
+     - 491.36
+     - 0.0317
+     - 0.064
+   * - 1.41
+     - ``sky130_fd_pr__res_high_po_1p41``
+     - 254.77
+     - 230.05
+     - 0.0354
+     - 0.033
+   * - 2.85
+     - ``sky130_fd_pr__res_high_po_2p85``
+     - 130.36
+     - 113.56
+     - 0.0388
+     - 0.015
+   * - 5.73
+     - ``sky130_fd_pr__res_high_po_5p73``
+     - 68.05
+     - 56.46
+     - 0.037
+     - 0.01
+
+``signoff`` does not simulate with those files. Its benches load the kit's
+combined library, in which each of the five subcircuits calls the scalable
+``sky130_fd_pr__res_high_po`` at its width, with a head of 345.8 ohm/sq and a
+body of 325 ohm/sq over l + 0.247 um. That model is linear in l. An ngspice
+operating point at tt and 27 C with the library as ``signoff`` loads it, 0.1 V
+across one unit at l = 1, 11 and 50 um, fits R(l) = a + b l to 0.5 ohm:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20
+
+   * - Width (um)
+     - a (ohm)
+     - b (ohm/um)
+     - R at 50 um (ohm)
+   * - 0.35
+     - 963.3
+     - 994.94
+     - 50710
+   * - 0.69
+     - 525.7
+     - 470.98
+     - 24075
+   * - 1.41
+     - 277.9
+     - 230.31
+     - 11793
+   * - 2.85
+     - 143.2
+     - 113.90
+     - 5838
+   * - 5.73
+     - 72.8
+     - 56.64
+     - 2905
+
+Resistors are sized from this second table, because the sign-off benches
+read it. The two disagree most at 0.35 um. Our sign-off cell of 22 units of
+0.35 x 50 um in series read 1.116 Mohm at tt, 1.269 Mohm at ss_hot (res high)
+and 0.972 Mohm at ff_cold (res low), where the first table gives 1.237 Mohm.
+
+The end resistance of the four narrower models in the model files carries a
+voltage coefficient that is zero at 1.4 V across the unit and grows as 1/l. With a
+small signal a short unit therefore reads higher than the formula. An ngspice
+operating point at tt and 27 C with ``libs.tech/ngspice/sky130.lib.spice``,
+which loads the model files, and 10 mV across one unit gave these values in
+ohm (the formula in parentheses):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 18 18 18 18 18
+
+   * - l (um)
+     - 0.35
+     - 0.69
+     - 1.41
+     - 2.85
+     - 5.73
+   * - 1
+     - 2124 (1702)
+     - 1122 (881)
+     - 617 (485)
+     - 346 (244)
+     - 124.5 (124.5)
+   * - 10
+     - 11846 (11714)
+     - 5328 (5304)
+     - 2569 (2555)
+     - 1276 (1266)
+     - 632.7 (632.6)
+   * - 50
+     - 56265 (56211)
+     - 24963 (24958)
+     - 11760 (11757)
+     - 5810 (5808)
+     - 2891 (2891)
+
+At 1.4 V across the unit, where the end term vanishes, the same runs lie
+within 0.8 % of the formula, but for the 1 um unit of 5.73 um width (3.2 %
+high).
+
+.. image:: primitives/resistor_array.png
+   :alt: Layout of resistor_example, four units between two dummies on one row
+
+``ResistorArray("resistor_example", 1.41, 4.0, (2, 2))`` is two resistors of
+two 1.41 x 4.0 um units in series, about 2.4 kohm each, on one row between
+two dummies. The row reads B A A B from the left. Both ends of each resistor
+come out at the bottom, where the five port lanes are, and the chains turn in
+the lanes at the top. Its netlist is::
+
+    .subckt resistor_example a0 b0 a1 b1 vss
+    XR0_0 r0_1 a0 vss sky130_fd_pr__res_high_po_1p41 l=4
+    XR0_1 r0_1 b0 vss sky130_fd_pr__res_high_po_1p41 l=4
+    XR1_0 r1_1 a1 vss sky130_fd_pr__res_high_po_1p41 l=4
+    XR1_1 r1_1 b1 vss sky130_fd_pr__res_high_po_1p41 l=4
+    XD0 vss vss vss sky130_fd_pr__res_high_po_1p41 l=4
+    XD1 vss vss vss sky130_fd_pr__res_high_po_1p41 l=4
+    .ends resistor_example
+
+CapacitorArray
+--------------
+
+``CapacitorArray`` is a set of matched MiM capacitors built from equal
+``sky130_fd_pr__cap_mim_m3_1`` units. Each unit is a capm rectangle of
+``unit_width_um`` by ``unit_length_um`` over a met3 bottom plate that is
+0.14 um larger on every side (capm.3). The top plate is contacted by a via3
+grid on a 2 um pitch, 0.14 um inside the capm (capm.4), and met4 covers the
+whole capm. The active grid is filled by ``common_centroid(units, columns)``,
+spare places become dummies, and one ring of dummy units of the same size is
+placed around the grid. Both plates of every dummy are tied to ``dummy`` by a
+via3 just outside its capm.
+
+Units sit 1.2 um apart, plate to plate (capm.2b). Columns pair up around a
+routing channel, and the channel widths are mirrored through the middle of the
+array, so every capacitor with an even number of units has its centroid
+exactly at the centre. In each channel the bottom plates are routed on met3
+tracks and the top plates on met4 tracks, and every track runs straight down
+to the bottom of the array. Tabs reach the tracks at mid-height of each
+plate. The tracks are ordered so that no tab crosses another net's track on
+its own layer, and neighbouring units on one net share a track. No track
+runs over a plate, and every met3 track keeps 1.2 um from the plates that it
+does not belong to (capm.2b_a, and Magic's 1.34 um from capm, capm.11).
+
+Below the array the top-plate tracks drop to met3, and every track ends on a
+met4 bus of its net, one bus per port. From each bus one met3 stripe goes down
+into the port band at the bottom of the cell. The band holds no met4, and
+``Views.strap_band`` gives its height range, so a ``Block`` runs its straps
+only there. The band has room for one strap per port (2 um each and 1 um at
+both ends). The stripes are the pins, one per port, each labelled.
+
+Capacitors may share a plate net. The ports are the distinct plate nets in
+order of appearance, then ``dummy``. The top plate is the one that met4
+shields from the substrate, so it normally takes the sensitive node and the
+bottom plate the driven or grounded side. The netlist has one line per unit,
+dummies included, exactly as Magic extracts them, top plate first::
+
+    XC0_0 vn t0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 6 22 10 44
+
+   * - Field
+     - Unit
+     - Allowed
+     - Default
+     - Meaning
+   * - ``name``
+     -
+     - SPICE name
+     - required
+     - cell, subcircuit and macro name
+   * - ``unit_width_um``
+     - um
+     - 2.0 to 50.0
+     - required
+     - capm size along x, Magic's ``w``
+   * - ``unit_length_um``
+     - um
+     - 2.0 to 50.0
+     - required
+     - capm size along y, Magic's ``l``
+   * - ``units``
+     -
+     - 1 to 16 capacitors, each 1 to 256, 400 in all
+     - required
+     - units of each capacitor
+   * - ``plates``
+     -
+     - one pair of SPICE names per capacitor, the two different
+     - ``()``, giving ``t0``, ``b0``, ``t1``, ...
+     - top and bottom plate of each capacitor
+   * - ``dummy``
+     -
+     - SPICE name
+     - ``"vss"``
+     - both plates of every dummy unit
+   * - ``columns``
+     -
+     - 0 to the number of units, at most 64
+     - 0
+     - units per row of the active grid, 0 for a grid near square in um
+
+The ring adds two rows and two columns to the active grid. A unit of 50 um by
+50 um is allowed by both kit decks that ``signoff`` runs. The kit's rule list
+names a largest aspect ratio (capm.6) and a largest area (capm.12) without a
+value, and neither deck checks them. An older KLayout deck of the kit
+(``sky130A.lydrc``, which ``signoff`` does not run) flags a capm wider than
+40 um in both directions as capm.6.
+
+How Magic reads the device
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+We drew single units with klayout.db (met3 plate, capm, via3 and met4) and
+read them into Magic with the kit's tech file, then ran ``extract all`` and
+``ext2spice lvs`` as ``signoff`` does.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Question
+     - Finding
+   * - Terminal order
+     - The top plate (the net of the met4 over the via3 in the capm) first,
+       then the met3 bottom plate: ``X0 top bot sky130_fd_pr__cap_mim_m3_1
+       l=10 w=10``. The tech file declares the device as ``*mimcap *m3``.
+   * - ``w`` and ``l``
+     - The capm rectangle, ``w`` along x and ``l`` along y. A 5 x 20 um capm
+       gave ``w=5 l=20`` and a 20 x 5 um one ``w=20 l=5``.
+   * - Contacts
+     - Magic takes via3 inside capm as the cap contact and grows it by 60 nm,
+       so its own rules (capm.4 - via3.4 and capm.5 - via3.4, both 0.08 um)
+       match the deck's 0.14 um on the drawn via3.
+   * - Rules
+     - KLayout: capm.1 width 1.0, capm.2a spacing 0.84, capm.2b bottom plates
+       1.2 apart, capm.2b_a other met3 1.2 from a bottom plate, capm.3 met3
+       around capm 0.14, capm.4 via3 inside capm 0.14, capm.5 via3 outside
+       capm 0.14, capm.11 0.5. Magic adds capm.7 (rectangles only), capm.8
+       (via2 0.1 from capm) and capm.11 as 1.34 um from capm to unrelated
+       met3.
+
+The simulation library (``libs.tech/combined``) gives a unit an area term
+only, C = ca (w + dw)(l + dw), with ca = 2.00 fF/um2 and dw = 0.15 um at the
+typical corner, 2.23 fF/um2 and 0.245 um at ``cap = high``, and 1.78 fF/um2
+and 0.055 um at ``cap = low``. Its mismatch is 0.47 % um / sqrt(wc lc). The
+model file in ``libs.ref`` adds a perimeter term instead, C = 2.0 wc lc +
+0.19 x 2 (wc + lc) fF with wc = w - 0.025 um, and a mismatch of
+2.8 % um / sqrt(wc lc).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Unit (um)
+     - combined, tt (fF)
+     - combined, high / low (fF)
+     - libs.ref, area + perimeter (fF)
+     - sigma, combined / libs.ref
+   * - 10 x 10
+     - 206.0
+     - 234.1 / 180.0
+     - 199.0 + 7.6 = 206.6
+     - 0.046 % / 0.28 %
+   * - 30 x 30
+     - 1818.0
+     - 2039.9 / 1607.9
+     - 1797.0 + 22.8 = 1819.8
+     - 0.016 % / 0.093 %
+   * - 40 x 40
+     - 3224.0
+     - 3611.8 / 2855.8
+     - 3196.0 + 30.4 = 3226.4
+     - 0.012 % / 0.070 %
+   * - 50 x 50
+     - 5030.0
+     - 5629.8 / 4459.8
+     - 4995.0 + 38.0 = 5033.0
+     - 0.009 % / 0.056 %
+
+Note that Magic's extraction with capacitance adds about 4.3 % of each unit
+between its plates (8.9 fF on a 10 um unit, about 218 fF on a 50 um unit),
+on top of the device itself. The extra is proportional to the unit, so
+ratios hold, but absolute values from the extracted netlist read high.
+
+Neighbouring units of different capacitors, and their tracks 0.4 um apart,
+couple the plates of different capacitors. For ``CapacitorArray("cap_ratio",
+10, 10, (4, 4))`` Magic finds about 8 fF between the two top plates, and the
+wiring from each top plate to the grounded nets differs by 2.8 fF between the
+two, so the extracted ratio of the two 0.88 pF capacitors is off by 0.3 %.
+
+.. image:: primitives/capacitor_array.png
+   :alt: Layout of capacitor_example, seven 5 um units in a ring of dummies
+
+``CapacitorArray("capacitor_example", 5.0, 5.0, (1, 2, 4), plates=(("vn",
+"t0"), ("vn", "t1"), ("vn", "t2")))`` is a binary-weighted set of about 53,
+106 and 212 fF with one top plate ``vn``, on a 3 x 3 grid with two spares
+inside a ring of 16 dummies. Its ports are ``vn``, ``t0``, ``t1``, ``t2`` and
+``vss``.

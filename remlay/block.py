@@ -333,9 +333,11 @@ class Block:
 
     @staticmethod
     def _taller(primitive) -> str:
-        if hasattr(primitive, "rows"):
-            return "wider fingers or more rows"
-        return "wider fingers"
+        if hasattr(primitive, "finger_width_um"):
+            return "wider fingers or more rows" if hasattr(primitive, "rows") else "wider fingers"
+        if hasattr(primitive, "length_um"):
+            return "longer units, or fewer columns so that it has more rows"
+        return "a taller parameter set"
 
     # views
 

@@ -40,6 +40,11 @@ VIA2 = Layer("via2", (69, 44))
 MET3 = Layer("met3", (70, 20))
 VIA3 = Layer("via3", (70, 44))
 MET4 = Layer("met4", (71, 20))
+# MiM capacitor dielectric, between a met3 bottom plate and the top plate
+CAPM = Layer("capm", (89, 44))
+# precision poly resistor: body marker and implant
+POLY_RESISTOR = Layer("poly_resistor", (66, 13))
+RPM = Layer("rpm", (86, 20))
 
 # label and pin purposes
 LABEL = {"li1": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
@@ -91,6 +96,12 @@ _RULES = [
     Rule("npc.1", 0.27, "klayout", "npc width"),
     Rule("npc.2", 0.27, "klayout", "npc spacing"),
     Rule("NPC", 0.1, "magic-gds", "npc grown around a poly licon in Magic's GDS output"),
+    # precision poly resistor
+    Rule("poly.9", 0.48, "magic", "poly resistor spacing to diffusion"),
+    Rule("rpm.1a", 1.27, "klayout", "rpm width"),
+    Rule("rpm.2", 0.84, "klayout", "rpm spacing"),
+    Rule("licon.1b + 2 * li.5", 0.35, "magic", "poly resistor contact head width"),
+    Rule("licon.1c + li.5", 2.16, "magic", "poly resistor contact head beyond the resistor body"),
     # licon
     Rule("licon.3", 0.17, "klayout", "licon width"),
     Rule("licon.2", 0.17, "klayout", "licon spacing"),
@@ -148,6 +159,15 @@ _RULES = [
     Rule("m4.2", 0.3, "klayout", "met4 spacing"),
     Rule("m4.3", 0.065, "klayout", "met4 enclosure of via3"),
     Rule("m4.5ab", 0.4, "klayout", "met4 spacing beside metal wider than 3 um"),
+    # MiM capacitor
+    Rule("capm.1", 1.0, "klayout", "capm width"),
+    Rule("capm.2a", 0.84, "klayout", "capm spacing"),
+    Rule("capm.2b", 1.2, "klayout", "bottom plate spacing, a plate being capm grown by capm.3"),
+    Rule("capm.2b_a", 1.2, "klayout", "met3 spacing to a bottom plate that it does not touch"),
+    Rule("capm.3", 0.14, "klayout", "met3 enclosure of capm"),
+    Rule("capm.4", 0.14, "klayout", "capm enclosure of via3"),
+    Rule("capm.5", 0.14, "klayout", "capm spacing to via3"),
+    Rule("capm.11", 1.34, "magic", "met3 spacing to a capm that it does not enclose (the deck's capm.11 is 0.5)"),
 ]
 
 RULES = {rule.name: rule for rule in _RULES}

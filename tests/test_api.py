@@ -5,9 +5,9 @@ import pytest
 
 import remlay
 import remlay.primitives
-from remlay import Block, CurrentMirror, DifferentialPair, GuardRing, Mos
+from remlay import Block, CapacitorArray, CurrentMirror, DifferentialPair, GuardRing, Mos, ResistorArray
 
-PUBLIC = ["Mos", "DifferentialPair", "CurrentMirror", "GuardRing", "Block"]
+PUBLIC = ["Mos", "DifferentialPair", "CurrentMirror", "GuardRing", "ResistorArray", "CapacitorArray", "Block"]
 
 
 def test_top_level_names():

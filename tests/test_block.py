@@ -345,3 +345,12 @@ def test_band_too_short_names_it():
     with pytest.raises(ValueError, match=r"strap bands \(m1 2\.00 to 8\.00 um"):
         block.straps()
     assert region(block, tech.MET4).is_empty()
+
+
+def test_short_resistor_array_gets_resistor_advice():
+    from remlay.primitives.resistors import ResistorArray
+    short = ResistorArray("rmany", 0.35, 1.0, (1,) * 8, connection="parallel")
+    block = Block("short", short.ports)
+    block.row([("r", short, short.ports)])
+    with pytest.raises(ValueError, match="longer units"):
+        block.straps()

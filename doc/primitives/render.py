@@ -17,6 +17,8 @@ import klayout.db as kdb  # noqa: E402
 import klayout.lay as lay  # noqa: E402
 
 from remlay import CurrentMirror, DifferentialPair, GuardRing, Mos  # noqa: E402
+from remlay.primitives.capacitors import CapacitorArray  # noqa: E402
+from remlay.primitives.resistors import ResistorArray  # noqa: E402
 from remlay.tech import PIN  # noqa: E402
 
 EXAMPLES = {
@@ -24,6 +26,9 @@ EXAMPLES = {
     "differential_pair": DifferentialPair("pair_example", "nfet_01v8", 2.0, 0.15, 8),
     "current_mirror": CurrentMirror("mirror_example", "pfet_01v8", 2.0, 1.0, (1, 2)),
     "guard_ring": GuardRing("ring_example", "p", 5.0, 3.0, double=True),
+    "resistor_array": ResistorArray("resistor_example", 1.41, 4.0, (2, 2)),
+    "capacitor_array": CapacitorArray("capacitor_example", 5.0, 5.0, (1, 2, 4),
+                                      plates=(("vn", "t0"), ("vn", "t1"), ("vn", "t2"))),
 }
 
 LONG_SIDE = 600

@@ -1,8 +1,15 @@
 """Common-centroid placement of integer unit counts on a grid."""
 
+import numbers
 from collections.abc import Sequence
 
+import numpy as np
+
 SPARE = -1
+
+
+def _whole(value) -> bool:
+    return isinstance(value, numbers.Integral) and not isinstance(value, bool)
 
 
 def _pairs(rows: int, columns: int) -> list[tuple[tuple[int, int], tuple[int, int]]]:
@@ -32,15 +39,21 @@ def common_centroid(counts: Sequence[int], columns: int) -> list[list[int]]:
     Units go in pairs mirrored through the grid's centre, so an element with
     an even count has its centroid exactly at the centre. The pairs are dealt
     from the centre outwards to the element furthest behind its share, which
-    spreads every element over the whole grid. An element with an odd count
-    takes the centre of an odd by odd grid if it is free, or else shares a
-    mirrored pair with another odd element. Spare positions end up outermost.
+    spreads every element from the centre to the edge. An element with an odd
+    count takes the centre of an odd by odd grid if it is free, or else shares
+    a mirrored pair with another odd element. Spare positions end up outermost
+    with two exceptions. The centre of an odd by odd grid stays empty when no
+    count is odd, and a lone unit that finds no odd partner is mirrored by a
+    spare next to the centre.
     """
+    if isinstance(counts, (str, bytes)) or not isinstance(counts, (Sequence, np.ndarray)) \
+            or len(counts) == 0 or not all(_whole(count) and count >= 1 for count in counts):
+        raise ValueError(f"unit counts {counts!r}: need a sequence of one or more whole numbers, "
+                         "each 1 or more")
+    if not _whole(columns) or columns < 1:
+        raise ValueError(f"columns = {columns!r}: must be a whole number, 1 or more")
     counts = [int(count) for count in counts]
-    if not counts or any(count < 1 for count in counts):
-        raise ValueError(f"unit counts {counts}: need at least one element, each with one unit or more")
-    if columns < 1:
-        raise ValueError(f"columns = {columns}: must be 1 or more")
+    columns = int(columns)
     total = sum(counts)
     rows = -(-total // columns)
     grid = [[SPARE] * columns for _ in range(rows)]
