@@ -3,11 +3,12 @@
 import sys
 from pathlib import Path
 
-from blocks import pa_input_array, pa_tail_mirror
+from blocks import pa_feedback, pa_input_array, pa_tail_mirror
 
 CELLS = {
     pa_input_array.NAME: pa_input_array.build,
     pa_tail_mirror.NAME: pa_tail_mirror.build,
+    pa_feedback.NAME: pa_feedback.build,
 }
 
 

@@ -193,6 +193,44 @@ follow when it is designed and benched.
        ``hg`` through one shared include, and the second OTA's loop margin is
        checked with and without it. Steps 4 and 5.
 
+Feedback network
+----------------
+
+Sizing the feedback network on the extracted cell (PA feedback network,
+sections Sizing and Trim) turned up three cases in the plan's numbers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 34 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The plan's trim, -20 to +17.5 % in 2.5 % steps, ends at code 15 with
+       Rin at 50.7 ohm at ss_hot, because Rf1 is 589 ohm there (high corner
+       and 85 C). The A0 capacitance on ``vn`` does not follow the MIM corner,
+       so k falls at ss_hot and rises at ff_cold, both against the trim.
+     - blocks input_resistance at ss_hot
+     - One code adds two units to Cg against six in Cf2, so k moves by 1/3 per
+       code (3.3 % steps), and Cg has 26 fixed units. The nearest code is 13
+       at ss_hot and 2 at ff_cold.
+     - Own row ``feedback_trim_margin`` (two codes or more) in the
+       ``feedback`` bench at every corner.
+   * - An open trim segment has no DC path, so its bottom plate floats.
+     - undefined operating point
+     - A 1 Mohm res_high_po string from each switch drain to vss. It loads
+       ``vn`` with about 1 uS above a few kHz, as Rbias does.
+     - LVS of ``pa_feedback``. The noise that the four strings add is not
+       measured yet (noise bench, step 5).
+   * - k counts the A0 input capacitance, which is not known until A0 is
+       drawn.
+     - moves the nearest code
+     - The bench puts the budget's 25 pF on ``vn`` as the parameter ``cin``.
+       Two codes of margin cover about 13 pF either way.
+     - ``feedback`` bench, to be run again with the measured A0 capacitance in
+       step 3.
+
 Input clamp study
 -----------------
 
