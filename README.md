@@ -12,6 +12,8 @@ so the netlist and the layout cannot disagree on a size.
 | `DifferentialPair` | two transistors with a common source, 2-D common centroid (ABBA/BAAB) or interdigitated, with dummy fingers and dummy rows |
 | `CurrentMirror` | a diode-connected reference and outputs in integer ratios, interleaved, with dummies |
 | `GuardRing` | a closed, contacted p-tap ring, or an n-tap ring in a ring of n well, single or double |
+| `ResistorArray` | `res_high_po` units of one of the kit's five widths, several resistors in common centroid, units in series or in parallel, dummy units on every edge |
+| `CapacitorArray` | `cap_mim_m3_1` units, several capacitors in common centroid inside a ring of dummy units, top plates on met4 and bottom plates on met3 |
 
 Transistor primitives are drawn as rows of fingers with the gates contacted at
 both ends, tap strips between the rows, met2 tracks along the rows and met3
@@ -21,7 +23,8 @@ devices. The ring itself is always a separate `GuardRing`.
 
 The channel is a fully differential, line-terminating charge preamplifier with
 a CR-(RC)^2 shaper. The cells built so far are the A0 input array
-(`pa_input_array`) and its tail bias (`pa_tail_mirror`). `doc/` holds the design
+(`pa_input_array`), its tail bias (`pa_tail_mirror`) and the feedback network
+with its input-resistance trim (`pa_feedback`). `doc/` holds the design
 notes and the design review.
 
 ## Usage
@@ -49,7 +52,9 @@ print(paths)
 
 A net that is not a port must start with `n_`. It is strapped like a port but
 gets no pin. Each further `row()` call places a row above the last one, and a
-net used in several rows is joined by a met3 spine left of the rows. Every mistake that would give a wrong view (two parameter sets
+net used in several rows is joined by a met3 spine left of the rows. A
+`CapacitorArray` has met4 plates of its own, so straps cross it only in a port
+band below its units, and it is best placed in a row of its own. Every mistake that would give a wrong view (two parameter sets
 under one name, a call out of order, too little height for the straps) raises
 `ValueError` with what to change, before any file is written. The parameters,
 units and limits of each primitive are in `doc/primitives.rst`.
