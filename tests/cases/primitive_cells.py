@@ -7,7 +7,7 @@ library was mended (n ring around an nfet, wide double p ring, off-grid poly).
 import sys
 from pathlib import Path
 
-from remlay import Block, CurrentMirror, DifferentialPair, Mos
+from remlay import Block, CapacitorArray, CurrentMirror, DifferentialPair, GuardRing, Mos, ResistorArray
 
 GENERATOR = "tests/cases/primitive_cells.py"
 
@@ -99,6 +99,33 @@ def five_transistor_ota() -> Block:
     return block
 
 
+def plain_pair() -> DifferentialPair:
+    """Eight units a side at L = 0.5 um, about 1 mV of offset sigma from the kit's Vth mismatch."""
+    return DifferentialPair("pair", "nfet_01v8", 4.0, 0.5, 16, rows=2, dummy_row_width_um=4.0)
+
+
+def plain_nfet() -> Mos:
+    return Mos("mos_nfet", "nfet_01v8", 4.0, 0.5, 4)
+
+
+def plain_pfet() -> Mos:
+    return Mos("mos_pfet", "pfet_01v8", 4.0, 0.5, 4)
+
+
+def lone_ring() -> GuardRing:
+    return GuardRing("guard_ring", "p", 10.0, 10.0)
+
+
+def resistor_pair() -> ResistorArray:
+    """Two resistors of four 1.41 x 8 um units in series, 8.5 kohm each."""
+    return ResistorArray("res_ratio", 1.41, 8.0, (4, 4), ends=(("a0", "b0"), ("a1", "b1")))
+
+
+def capacitor_pair() -> CapacitorArray:
+    """Two capacitors of four 10 x 10 um units, 0.82 pF each."""
+    return CapacitorArray("cap_ratio", 10.0, 10.0, (4, 4), plates=(("t0", "b0"), ("t1", "b1")))
+
+
 CELLS = {
     "case_pair_in_n_ring": pair_in_n_ring,
     "case_nfet_in_double_n_ring": nfet_in_double_n_ring,
@@ -109,6 +136,12 @@ CELLS = {
     "ring_p_around_nfet": ring_p_around_nfet,
     "block_internal_net": cascode_internal_net,
     "ota_two_rows": five_transistor_ota,
+    "pair": plain_pair,
+    "mos_nfet": plain_nfet,
+    "mos_pfet": plain_pfet,
+    "guard_ring": lone_ring,
+    "res_ratio": resistor_pair,
+    "cap_ratio": capacitor_pair,
 }
 
 

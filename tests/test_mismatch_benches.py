@@ -1,0 +1,77 @@
+"""The mismatch benches, run by hand on stand-in netlists whose figure is known."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from remlay import tech
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tests" / "cases"))
+import mismatch_standins as standins  # noqa: E402
+
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+
+
+def run(folder: Path, deck: str, cells: str) -> tuple[dict[str, float], str]:
+    """The deck at tt without mismatch, assembled as signoff assembles a run."""
+    body = (ROOT / "benches" / deck).read_text().split("\n")[1:]
+    (folder / "cells.spice").write_text(cells)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    text = "\n".join([f"* {deck} by hand", f".lib {tech.pdk_root()}/libs.tech/combined/sky130.lib.spice tt",
+                      ".temp 27", ".include cells.spice",
+                      *[line for line in body if line.strip().lower() != ".end"],
+                      ".param vdd=1.8", ".param iref=1e-05", ".end", ""])
+    (folder / "run.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=300,
+                          env=dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1"))
+    log = done.stdout + done.stderr
+    values = {name: float(value) for name, value in re.findall(r"(?m)^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", log)}
+    return values, log
+
+
+@pytest.mark.parametrize("shift_mv", [1.5, -2.5])
+def test_pair_offset_reads_a_known_shift(tmp_path, shift_mv):
+    values, log = run(tmp_path, "pair_offset.sp", standins.pair(shift_mv / 1000))
+    assert values["offset_mv"] == pytest.approx(shift_mv, abs=0.01), log
+    assert values["offset_abs_mv"] == pytest.approx(abs(shift_mv), abs=0.01)
+
+
+def test_pair_offset_outside_the_sweep_prints_no_figure(tmp_path):
+    values, log = run(tmp_path, "pair_offset.sp", standins.pair(0.025))
+    assert "offset_mv" not in values and "offset_abs_mv" not in values
+    assert re.search(r"(?i)meas.*crossing.*fail|crossing.*failed|no such vector", log), log
+
+
+# the units are identical, so the ratio is their count ratio exactly
+@pytest.mark.parametrize("deck, figure, cells", [
+    ("resistor_ratio.sp", "resistor_ratio", standins.res_ratio),
+    ("capacitor_ratio.sp", "capacitor_ratio", standins.cap_ratio)])
+@pytest.mark.parametrize("first, second", [(4, 5), (5, 4)])
+def test_ratio_benches_count_units(tmp_path, deck, figure, cells, first, second):
+    values, log = run(tmp_path, deck, cells(first, second))
+    ratio = second / first
+    assert values[figure] == pytest.approx(ratio, rel=1e-6), log
+    assert values["ratio_error_pct"] == pytest.approx(100 * (ratio - 1), abs=1e-4)
+    assert values["ratio_error_abs_pct"] == pytest.approx(100 * abs(ratio - 1), abs=1e-4)
+
+
+@pytest.mark.parametrize("deck", ["pair_offset.sp", "resistor_ratio.sp", "capacitor_ratio.sp"])
+def test_missing_cell_prints_no_figure(tmp_path, deck):
+    values, log = run(tmp_path, deck, "* no cell here\n")
+    assert not {"offset_mv", "ratio_error_pct"} & set(values)
+    assert "rror" in log
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the schematic views write a device's fingers as one kit "
+                   "instance with m=, and the kit divides its mismatch by sqrt(l*w*mult) with mult left at 1, so "
+                   "all fingers share one draw and a --schematic mismatch run overstates the pair offset about "
+                   "four times")
+def test_schematic_fingers_draw_their_own_mismatch():
+    text = (ROOT / "views" / "primitives" / "spice" / "pair.spice").read_text()
+    counts = [int(count) for gate, count in re.findall(r"(?m)^X[AB]\d+ \S+ (\S+) .* m=(\d+)$", text)]
+    assert counts and all(count == 1 for count in counts)
