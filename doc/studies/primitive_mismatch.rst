@@ -1,16 +1,17 @@
 Mismatch of the primitive cells
 ===============================
 
-Four figures of the primitive library are signed off under mismatch: the
-offset of the nfet pair ``pair``, the ratio of the 1:6 pfet mirror ``c28``,
+Five figures of the primitive library are signed off under mismatch: the
+offset of the nfet pair ``pair``, the ratios of the matched nfet mirror
+``mirror`` and of the 1:6 pfet mirror ``c28``,
 and the ratios of the resistor pair ``res_ratio`` and the capacitor pair
 ``cap_ratio``. Each has a testbench that prints the figure, a hand sigma
 from the kit's Pelgrom coefficients, and two rows in the primitives
 configuration. The worst row holds every one of ten samples within four hand
 sigmas. The sigma row holds the standard deviation of a hundred samples
 between 0.7 and 1.4 hand sigmas, so that a figure twice or half as large as
-it should be fails. The passive pair cells are not drawn yet, so their rows
-wait in a comment block and their benches were checked on stand-in netlists.
+it should be fails. The passive pair benches were first checked on stand-in
+netlists (R4 and R5), before ``res_ratio`` and ``cap_ratio`` were drawn.
 
 How signoff runs mismatch
 -------------------------
@@ -185,6 +186,13 @@ threshold, and the limit is 37 %. The sigma row judges sigma over mean of
 because c28 is the off-grid parameter set that once failed the kit's rules,
 with fingers of 0.58 um2, and was never sized to match.
 
+**Matched mirror.** The cell ``mirror`` is a 1:1 nfet mirror of eight
+fingers a side, 2 um by 4 um, sized to match rather than to a rule case. One
+finger has 3.356 x 1.103 / sqrt(2 x 4) = 1.31 mV, a side 0.463 mV and the
+difference 0.654 mV. gm/Id of one side at 10 uA is 12.80 /V (tt operating
+point, R8), so the ratio's sigma is 0.84 %. The worst row allows +-3.3 %, the
+sigma row 0.59 to 1.17 %, and the nominal row +-0.1 %.
+
 **Resistor pair.** A unit of 1.41 x 8 um has 1902 ohm of body (325 ohm/sq over
 8.247 / 1.409 squares) with 2.06 / sqrt(1.41 x 8) = 0.613 % sigma, and 221.0 ohm
 of heads with 6.3 / sqrt(1.41) = 5.31 %. The two are 11.7 ohm each, so a unit
@@ -238,6 +246,12 @@ Monte Carlo against the hand figures
      - 7.03 (R1)
      - 7.10 (R3)
      - 19.42 (R3)
+   * - ``mirror`` ratio at tt, %
+     - 0.84
+     - 1.380 (R9)
+     - 0.716 (R9)
+     - 0.843 (R10)
+     - 2.57 (R10)
    * - resistor ratio, % (stand-in)
      - 0.551
      - 1.344 (R4)
@@ -251,7 +265,10 @@ Monte Carlo against the hand figures
      - 0.0333 (R5)
      - 0.080 (R5)
 
-Every Monte Carlo sigma lies within 5 % of its hand figure. A first hand figure
+Every Monte Carlo sigma of 300 samples lies within 5 % of its hand figure.
+The first hundred samples of the matched mirror gave 0.716 %, 15 % low, which
+is two standard errors of a hundred-sample sigma, and three hundred gave
+0.843 %. A first hand figure
 for the mirror used gm/Id from a step of the source voltage, which moved the
 source against the body as well and gave 15.8 /V and 9.2 %. The device's own
 ``gm`` over ``id`` at the operating point gives the 12.50 /V above. Three
@@ -357,6 +374,15 @@ side and four ``sky130_fd_pr__cap_mim_m3_1`` of 10 x 10 um in parallel a side.
    * - R6
      - ``signoff sim signoff/primitives.toml pair mirror --schematic --samples 30 --corner tt -j 3``
      - 9 s
+   * - R8
+     - plain ngspice on ``tt`` of the combined library: one 2 x 4 um nfet of eight fingers, diode-connected at 10 uA, ``gm`` over ``id``
+     - 1 s
+   * - R9
+     - ``signoff sim signoff/primitives.toml match -j 6``, at d5835ba with the ``mirror`` cell and its rows added
+     - about 30 s
+   * - R10
+     - as R9, with ``--samples 300``
+     - about 1 min
    * - R7
      - plain ngspice on ``tt_mm`` of the combined library: 300 lone fingers of each device at its cell's bias, and the operating point of the c28 reference at each corner
      - about 1 min
