@@ -231,6 +231,45 @@ sections Sizing and Trim) turned up three cases in the plan's numbers.
      - ``feedback`` bench, to be run again with the measured A0 capacitance in
        step 3.
 
+Primitive library
+-----------------
+
+Signing off one cell of every primitive with mismatch benches (Mismatch of
+the primitive cells) turned up these cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 34 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The schematic views write all fingers of a kit device as one instance
+       with ``m=``, so in a schematic Monte Carlo they share one mismatch draw.
+       The pair's offset sigma reads 5.12 mV on the schematic against 0.94 mV
+       extracted.
+     - misleads any schematic mismatch run
+     - None yet. The mismatch rows judge the extraction, where every finger
+       is its own instance.
+     - Listed miss
+       ``test_mismatch_benches.py::test_schematic_fingers_draw_their_own_mismatch``.
+   * - The simulation library that signoff loads differs from the kit's
+       discrete model files: 0.35 um res_high_po is 10 % lower, MIM mismatch
+       is six times smaller, and the transistors have no current-factor
+       mismatch.
+     - wrong sizes and limits
+     - Sizes and limits come from the combined library. Its R(l) of each
+       width and its coefficients are tabulated in Primitives (sections
+       ResistorArray and CapacitorArray) and in the mismatch study.
+     - ``feedback`` bench (Rf1 within 0.1 % of the hand figure) and the
+       sigma rows of the primitives configuration.
+   * - A cell that is only a guard ring has no device, and LVS stops on it.
+     - one cell without LVS
+     - None in the design. The pending row starts with 'tool:', and our
+       guard-ring check stands in.
+     - ``test_guard_ring_cell.py``.
+
 Input clamp study
 -----------------
 
