@@ -262,7 +262,7 @@ the primitive cells) turned up these cases.
      - Sizes and limits come from the combined library. Its R(l) of each
        width and its coefficients are tabulated in Primitives (sections
        ResistorArray and CapacitorArray) and in the mismatch study.
-     - ``feedback`` bench (Rf1 within 0.1 % of the hand figure) and the
+     - ``feedback`` bench (Rf1 within 0.2 % of the hand figure) and the
        sigma rows of the primitives configuration.
    * - A cell that is only a guard ring has no device, and LVS stops on it.
      - one cell without LVS

@@ -340,9 +340,11 @@ def test_pins(sample):
 
 
 def nets(written):
-    """Connectivity of met3, via3 and met4, with via3 in a capm joining met4 to the top plate only."""
+    """Connectivity of met2 up to met4, with via3 in a capm joining met4 to the top plate only."""
     layout = written.layout
     l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, written.top, []))
+    met2 = l2n.make_layer(layout.find_layer(*tech.MET2.gds), "met2")
+    via2 = l2n.make_layer(layout.find_layer(*tech.VIA2.gds), "via2")
     met3 = l2n.make_layer(layout.find_layer(*tech.MET3.gds), "met3")
     met4 = l2n.make_layer(layout.find_layer(*tech.MET4.gds), "met4")
     via3 = l2n.make_layer(layout.find_layer(*tech.VIA3.gds), "via3")
@@ -350,8 +352,10 @@ def nets(written):
     labels = l2n.make_text_layer(layout.find_layer(*tech.LABEL["met3"]), "labels")
     joining = via3 - capm
     l2n.register(joining, "joining")
-    for layer in (met3, met4, joining):
+    for layer in (met2, via2, met3, met4, joining):
         l2n.connect(layer)
+    l2n.connect(met2, via2)
+    l2n.connect(via2, met3)
     l2n.connect(met3, joining)
     l2n.connect(joining, met4)
     l2n.connect(met3, labels)

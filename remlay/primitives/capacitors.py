@@ -3,6 +3,8 @@
 import math
 from dataclasses import dataclass
 
+import klayout.db as kdb
+
 from remlay import tech, views
 from remlay.geometry import Box, Drawing, cut_positions, nm
 from remlay.primitives.base import Primitive, Views, as_tuple, need_int, need_name, need_number
@@ -29,17 +31,15 @@ TOP_VIA_PITCH = 2000
 TRACK = 500
 TRACK_SPACE = max(tech.rule("m3.3cd"), tech.rule("m4.5ab"))
 PITCH = TRACK + TRACK_SPACE
+SLOT = 3 * PITCH  # bottom track, top track and shield of one row
 TAB = 800
 TAB_GAP = 200
-STUB = 400
-MET4_CLEAR = STUB + TRACK_SPACE
 
-# below the array: via3 drops, one met4 bus per port, then the port band
+# below the array: via3 drops, met2 buses under a met3 plane, then the port band
 DROP = 800
 BUS = 800
-BUS_SPACE = 600
 STRIPE = 600
-STRIPE_PITCH = 1600
+STRIPE_PITCH = STRIPE + TRACK + 2 * TRACK_SPACE
 
 # Block's straps, repeated here because remlay.block imports the primitives
 STRAP = 1200
@@ -69,30 +69,9 @@ def looks_right(row: int, column: int, count: int) -> bool:
     return column % 2 == 0
 
 
-@dataclass
-class Track:
-    net: str
-    members: list  # (row, column, looks right) of each unit that it serves
-    x0: int = 0
-    top: int = 0
-
-
-def stack(entries: list) -> list[Track]:
-    """Tracks of one channel and layer, left to right, so that no tab crosses another net's track.
-
-    A unit's track runs from its tab down to the bottom of the array. Units left
-    of the channel take tracks left to right from the bottom row up, units on the
-    right take them right to left, so the only tracks beside a unit's tab belong
-    to rows below it and have already ended. Neighbours on one net share a track.
-    """
-    ordered = sorted(entries, key=lambda entry: (0, entry[0]) if entry[2] else (1, -entry[0]))
-    tracks: list[Track] = []
-    for row, column, right, net in ordered:
-        if tracks and tracks[-1].net == net:
-            tracks[-1].members.append((row, column, right))
-        else:
-            tracks.append(Track(net, [(row, column, right)]))
-    return tracks
+def half_width(rows: int) -> int:
+    """Width of the slots of one side of a channel."""
+    return rows * SLOT - TRACK_SPACE
 
 
 @dataclass(frozen=True)
@@ -213,29 +192,22 @@ class CapacitorArray(Primitive):
         middle = plate_h // 2 - plate_h // 2 % tech.GRID_NM
         grid = self.grid()
         rows, columns = len(grid), len(grid[0])
+        dummy = self.dummy
 
-        # tracks of every channel; channel k lies left of column k
-        entries = {channel: ([], []) for channel in range(1, columns)}
+        # units by channel side; channel k lies left of column k, side 0 holds column k - 1
+        sides = {}
         for row, line in enumerate(grid):
             for column, index in enumerate(line):
                 right = looks_right(row, column, columns)
-                top, bottom = (self.dummy, self.dummy) if index == DUMMY else self.plates[index]
-                met3, met4 = entries[column + 1 if right else column]
-                met3.append((row, column, right, bottom))
-                if index != DUMMY:
-                    met4.append((row, column, right, top))
-        tracks = {channel: (stack(met3), stack(met4)) for channel, (met3, met4) in entries.items()}
+                key = (column + 1, 0) if right else (column, 1)
+                top, bottom = (dummy, dummy) if index == DUMMY else self.plates[index]
+                sides.setdefault(key, {})[row] = (column, top, bottom)
 
         def need(channel):
-            met3, met4 = tracks[channel]
-            if not met3:
+            count = sum((channel, side) in sides for side in (0, 1))
+            if not count:
                 return PLATE_SPACE
-            span3 = len(met3) * PITCH - TRACK_SPACE
-            need = max(PLATE_SPACE, span3 + 2 * MET3_CLEAR)
-            if met4:
-                span4 = len(met4) * PITCH - TRACK_SPACE
-                need = max(need, MET3_CLEAR + span3 + TRACK_SPACE + span4 + MET4_CLEAR)
-            return need
+            return count * half_width(rows) + (count - 1) * TRACK_SPACE + 2 * MET3_CLEAR
 
         # column spacing mirrored through the middle, so that the centroids stay there
         xs = [0]
@@ -243,82 +215,136 @@ class CapacitorArray(Primitive):
             gap = max(need(channel), need(columns - channel))
             xs.append(xs[-1] + plate_w + gap)
         ys = [row * (plate_h + PLATE_SPACE) for row in range(rows)]
+        right_edge = xs[-1] + plate_w
 
         def plate(row, column):
             return Box(xs[column], ys[row], xs[column] + plate_w, ys[row] + plate_h)
+
+        def lower_tab(row):
+            return ys[row] + middle - TAB_GAP - TAB
 
         drawing = Drawing.new(self.name)
         for row in range(rows):
             for column in range(columns):
                 self._unit(drawing, plate(row, column))
 
-        # tabs from the plates across to their tracks
-        for channel, (met3, met4) in tracks.items():
-            start = xs[channel - 1] + plate_w + MET3_CLEAR
-            for number, track in enumerate(met3 + met4):
-                track.x0 = start + number * PITCH
-            for layer, layer_tracks in ((tech.MET3, met3), (tech.MET4, met4)):
-                for track in layer_tracks:
-                    for row, column, right in track.members:
-                        box = plate(row, column)
-                        if layer is tech.MET3:
-                            y0, y1, inset = box.y0 + middle - TAB_GAP - TAB, box.y0 + middle - TAB_GAP, 0
-                        else:
-                            y0, y1, inset = box.y0 + middle + TAB_GAP, box.y0 + middle + TAB_GAP + TAB, MARGIN
-                        if right:
-                            drawing.add(layer, Box(box.x1 - inset, y0, track.x0 + TRACK, y1))
-                        else:
-                            drawing.add(layer, Box(track.x0, y0, box.x0 + inset, y1))
-                        if layer is tech.MET3 and grid[row][column] == DUMMY:
-                            self._short(drawing, box, y0, y1, right)
-                        track.top = max(track.top, y1)
-
-        # one met4 bus per port below the array, in port order, then the band
-        ports = self.ports
+        # the region below the array, from the top down
+        bus_nets = [net for net in self.ports if net != dummy]
         drop = (-MET3_CLEAR - DROP, -MET3_CLEAR)
-        buses = {}
-        y = drop[0] - BUS_SPACE
-        for net in ports:
-            buses[net] = (y - BUS, y)
-            y -= BUS + BUS_SPACE
-        band = (y - band_height(len(ports)), y)
+        plane_top = drop[0] - TRACK_SPACE
+        shields, buses = [], {}
+        y = plane_top - TRACK_SPACE
+        for net in bus_nets + [None]:
+            shields.append((y - TRACK, y))
+            y -= TRACK + TRACK_SPACE
+            if net is not None:
+                buses[net] = (y - BUS, y)
+                y -= BUS + TRACK_SPACE
+        plane_bottom = y
+        step = (plane_bottom - TRACK_SPACE - DROP, plane_bottom - TRACK_SPACE)
+        band = (step[0] - TRACK_SPACE - band_height(len(self.ports)), step[0] - TRACK_SPACE)
 
-        # every track down to its bus; top-plate tracks change to met3 first
-        reach: dict[str, list[int]] = {net: [] for net in ports}
-        for met3, met4 in tracks.values():
-            for track, on_top in [(track, False) for track in met3] + [(track, True) for track in met4]:
-                x0, x1 = track.x0, track.x0 + TRACK
-                bus0, bus1 = buses[track.net]
-                if on_top:
-                    drawing.add(tech.MET4, Box(x0, drop[0], x1, track.top))
-                    via(drawing, "met3", "met4", Box(x0, drop[0], x1, drop[1]))
-                drawing.add(tech.MET3, Box(x0, bus0, x1, drop[1] if on_top else track.top))
-                via(drawing, "met3", "met4", Box(x0, bus0, x1, bus1))
-                reach[track.net] += [x0, x1]
+        # Every row of a channel side has its own slot: the bottom track, the top track and
+        # a dummy shield, rows further up further from the plates. A track runs from its tab
+        # down through the region, and a shield up to the next tab of its side, so a tab
+        # crosses only tracks that have ended and every track has a shield on both sides.
+        verticals = []  # (net, x, width) of every met4 track over the plane
+        holes = []
+        for (channel, side), units in sides.items():
+            used = sorted(units)
+            for row in range(rows):
+                if side == 0:
+                    x = xs[channel - 1] + plate_w + MET3_CLEAR + row * SLOT
+                    bottom_x, top_x, shield_x = x, x + PITCH, x + 2 * PITCH
+                else:
+                    x = xs[channel] - MET3_CLEAR - TRACK - row * SLOT
+                    bottom_x, top_x, shield_x = x, x - PITCH, x - 2 * PITCH
+                later = [lower_tab(other) for other in used if other > row]
+                shield_top = later[0] - TRACK_SPACE if later else ys[-1] + plate_h
+                drawing.add(tech.MET3, Box(shield_x, plane_top, shield_x + TRACK, shield_top))
+                drawing.add(tech.MET4, Box(shield_x, plane_bottom, shield_x + TRACK, shield_top))
+                verticals.append((dummy, shield_x, TRACK))
+                if row not in units:
+                    continue
 
-        # port stripes under the plates, nearest the middle first
-        slots = [x for column in range(columns)
-                 for x in cut_positions(xs[column], xs[column] + plate_w, STRIPE, STRIPE_PITCH - STRIPE, 0)]
-        right_edge = xs[-1] + plate_w
-        slots.sort(key=lambda x: (abs(2 * x + STRIPE - right_edge), x))
-        beside = right_edge + MET3_CLEAR
-        while len(slots) < len(ports):
+                column, top, bottom = units[row]
+                box = plate(row, column)
+                if row < rows - 1:
+                    # a met4 shield between this unit and the one above, tied to this row's shield
+                    gap = ys[row] + plate_h + PLATE_SPACE // 2 - TRACK // 2
+                    span = (box.x0, shield_x + TRACK) if side == 0 else (shield_x, box.x1)
+                    drawing.add(tech.MET4, Box(span[0], gap, span[1], gap + TRACK))
+                low = (lower_tab(row), lower_tab(row) + TAB)
+                high = (ys[row] + middle + TAB_GAP, ys[row] + middle + TAB_GAP + TAB)
+                if side == 0:
+                    drawing.add(tech.MET3, Box(box.x1, low[0], bottom_x + TRACK, low[1]))
+                    drawing.add(tech.MET4, Box(box.x1 - MARGIN, high[0], top_x + TRACK, high[1]))
+                else:
+                    drawing.add(tech.MET3, Box(bottom_x, low[0], box.x0, low[1]))
+                    drawing.add(tech.MET4, Box(top_x, high[0], box.x0 + MARGIN, high[1]))
+                drawing.add(tech.MET4, Box(top_x, plane_bottom, top_x + TRACK, high[1]))
+                verticals.append((top, top_x, TRACK))
+                if bottom == dummy:
+                    drawing.add(tech.MET3, Box(bottom_x, plane_top, bottom_x + TRACK, low[1]))
+                else:
+                    drawing.add(tech.MET3, Box(bottom_x, drop[0], bottom_x + TRACK, low[1]))
+                    via(drawing, "met3", "met4", Box(bottom_x, drop[0], bottom_x + TRACK, drop[1]))
+                    drawing.add(tech.MET4, Box(bottom_x, plane_bottom, bottom_x + TRACK, drop[1]))
+                verticals.append((bottom, bottom_x, TRACK))
+
+        # port stripes under the plates nearest the middle, with a dummy finger on each side
+        bays = []
+        for column in range(columns):
+            count = (plate_w - TRACK) // STRIPE_PITCH
+            if count:
+                bays.append((abs(2 * xs[column] + plate_w - right_edge), xs[column], count))
+        bays.sort()
+        places = []
+        for _, x0, count in bays:
+            places += [x0 + TRACK + TRACK_SPACE + number * STRIPE_PITCH for number in range(count)]
+        x = right_edge + MET3_CLEAR + TRACK + TRACK_SPACE
+        while len(places) < len(self.ports):
             # a small array takes the rest beside it
-            slots.append(beside)
-            beside += STRIPE_PITCH
-        for net, x in zip(ports, sorted(slots[:len(ports)])):
+            places.append(x)
+            x += STRIPE_PITCH
+        places = sorted(places[:len(self.ports)])
+        fingers = sorted({x - TRACK_SPACE - TRACK for x in places} | {x + STRIPE + TRACK_SPACE for x in places})
+        for x in fingers:
+            drawing.add(tech.MET3, Box(x, band[0], x + TRACK, plane_bottom))
+            drawing.add(tech.MET4, Box(x, plane_bottom, x + TRACK, plane_top))
+            verticals.append((dummy, x, TRACK))
+        for net, x in zip(self.ports, places):
+            if net == dummy:
+                drawing.pin(net, "met3", Box(x, band[0], x + STRIPE, plane_bottom), label=labels)
+                continue
+            drawing.pin(net, "met3", Box(x, band[0], x + STRIPE, step[1]), label=labels)
+            via(drawing, "met3", "met4", Box(x, step[0], x + STRIPE, step[1]))
+            drawing.add(tech.MET4, Box(x, step[0], x + STRIPE, plane_top))
+            verticals.append((net, x, STRIPE))
+
+        # every met4 track down to its own met2 bus, through a hole in the dummy plane
+        left = min(xs[0], min(x for _, x, _ in verticals)) - TRACK_SPACE
+        right = max(right_edge, max(x + size for _, x, size in verticals)) + TRACK_SPACE
+        for net, x, size in verticals:
+            if net == dummy:
+                via(drawing, "met3", "met4", Box(x, plane_bottom, x + size, plane_bottom + TRACK))
+                continue
             bus0, bus1 = buses[net]
-            drawing.pin(net, "met3", Box(x, band[0], x + STRIPE, bus1), label=labels)
-            via(drawing, "met3", "met4", Box(x, bus0, x + STRIPE, bus1))
-            reach[net] += [x, x + STRIPE]
-        for net in ports:
-            bus0, bus1 = buses[net]
-            drawing.add(tech.MET4, Box(min(reach[net]), bus0, max(reach[net]), bus1))
+            via(drawing, "met2", "met4", Box(x, bus0, x + size, bus1))
+            holes.append(kdb.Box(x - TRACK_SPACE, bus0 - TRACK_SPACE, x + size + TRACK_SPACE, bus1 + TRACK_SPACE))
+        for bus0, bus1 in buses.values():
+            drawing.add(tech.MET2, Box(left, bus0, right, bus1))
+        for shield0, shield1 in shields:
+            drawing.add(tech.MET2, Box(left, shield0, right, shield1))
+            for x in (left, right - TRACK):
+                via(drawing, "met2", "met3", Box(x, shield0, x + TRACK, shield1))
+        plane = kdb.Region(kdb.Box(left, plane_bottom, right, plane_top)) - kdb.Region(holes)
+        drawing.cell.shapes(drawing.index(tech.MET3.gds)).insert(plane)
 
         bottom = drawing.bbox().y0
         drawing.normalize()
         lines = self._netlist(grid, width, length)
-        return Views(drawing, ports, views.subckt(self.name, ports, lines),
+        return Views(drawing, self.ports, views.subckt(self.name, self.ports, lines),
                      strap_band=(band[0] - bottom, band[1] - bottom))
 
     # pieces
@@ -333,17 +359,6 @@ class CapacitorArray(Primitive):
         for x in cut_positions(capm.x0, capm.x1, VIA3, space, VIA_INSET):
             for y in cut_positions(capm.y0, capm.y1, VIA3, space, VIA_INSET):
                 drawing.add(tech.VIA3, Box(x, y, x + VIA3, y + VIA3))
-
-    @staticmethod
-    def _short(drawing: Drawing, plate: Box, y0: int, y1: int, right: bool) -> None:
-        """A dummy's top plate tied to its bottom plate through via3 just outside the capm."""
-        if right:
-            pad = Box(plate.x1, y0, plate.x1 + STUB, y1)
-            drawing.add(tech.MET4, Box(plate.x1 - MARGIN, y0, pad.x1, y1))
-        else:
-            pad = Box(plate.x0 - STUB, y0, plate.x0, y1)
-            drawing.add(tech.MET4, Box(pad.x0, y0, plate.x0 + MARGIN, y1))
-        via(drawing, "met3", "met4", pad)
 
     def _netlist(self, grid, width: int, length: int) -> list[str]:
         """One line per unit, dummies included, with the top plate first as Magic writes it."""
