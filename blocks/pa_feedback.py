@@ -11,7 +11,7 @@ PORTS = ["fb_p", "fb_n", "in", "vn", "vcm", "rtrim0", "rtrim1", "rtrim2", "rtrim
 # one MIM unit is 3.23 pF at tt; k moves by TRIM_STEP_UNITS / CF2_UNITS per code
 UNIT_UM = 40.0
 CF2_UNITS = 6
-CG_UNITS = 26
+CG_UNITS = 25
 TRIM_STEP_UNITS = 2
 TRIM_BITS = 4
 

@@ -264,6 +264,19 @@ the primitive cells) turned up these cases.
        ResistorArray and CapacitorArray) and in the mismatch study.
      - ``feedback`` bench (Rf1 within 0.2 % of the hand figure) and the
        sigma rows of the primitives configuration.
+   * - In the first CapacitorArray routing, the bottom track of one capacitor
+       ran beside the top track of the other. A 4:4 pair of 10 um units read
+       -0.63 % at tt and -0.81 % at ff_cold after extraction, against
+       +-0.1 %.
+     - blocks capacitor_ratio
+     - Every unit has its own routing slot with dummy shields on both sides,
+       and the wiring of each capacitor grows with its units and their mean
+       row, which the common centroid makes equal. The pair now reads -0.007
+       % at worst. The shields cost area (pa_feedback grew from 0.25 to
+       0.37 mm2) and add about 3 pF from ``vn`` to vss, which Cg absorbs.
+     - Rows ``capacitor_ratio_nominal``, ``capacitor_ratio`` and
+       ``capacitor_ratio_sigma``, and the wiring tests of
+       ``test_capacitor_array.py``.
    * - A cell that is only a guard ring has no device, and LVS stops on it.
      - one cell without LVS
      - None in the design. The pending row starts with 'tool:', and our

@@ -50,8 +50,8 @@ their larger parasitic to the substrate, sit on the driven or grounded side.
      - 19.4 pF
      - ``fb_p``
    * - Cg, fixed part
-     - 26
-     - 83.8 pF
+     - 25
+     - 80.6 pF
      - vss
    * - trim segments 0 to 3
      - 2, 4, 8, 16
@@ -67,8 +67,8 @@ their larger parasitic to the substrate, sit on the driven or grounded side.
      - (``vcm`` to ``vn``)
 
 The A0 input capacitance on ``vn`` is about 25 pF for 12000 um input devices
-(the architecture, section Budgets). With Cg at 84 pF plus the switched-in
-segments, it is 14 to 23 % of the total on ``vn``. The bench puts 25 pF there,
+(the architecture, section Budgets). With Cg at 81 pF plus the switched-in
+segments, it is 14 to 24 % of the total on ``vn``. The bench puts 25 pF there,
 since A0 is not drawn yet.
 
 One trim step adds two units to Cg, so k moves by 2/6 = 1/3 per code and
@@ -109,69 +109,69 @@ at the commit that adds this table.
      - ss_hot
      - ff_cold
    * - 0
-     - 64.99
-     - 77.37
-     - 53.87
+     - 64.48
+     - 76.99
+     - 53.28
    * - 1
-     - 62.38
-     - 74.20
-     - 51.76
+     - 62.01
+     - 73.96
+     - 51.30
    * - 2
-     - 59.91
-     - 71.21
-     - **49.75**
+     - 59.54
+     - 70.96
+     - **49.30**
    * - 3
-     - 57.77
-     - 68.61
-     - 48.02
+     - 57.48
+     - 68.43
+     - 47.64
    * - 4
-     - 55.54
-     - 65.93
-     - 46.19
+     - 55.27
+     - 65.76
+     - 45.84
    * - 5
-     - 53.63
-     - 63.62
-     - 44.63
+     - 53.44
+     - 63.54
+     - 44.37
    * - 6
-     - 51.84
-     - 61.46
-     - 43.18
+     - 51.64
+     - 61.35
+     - 42.90
    * - 7
-     - **50.23**
-     - 59.51
-     - 41.87
+     - **50.08**
+     - 59.46
+     - 41.65
    * - 8
-     - 48.36
-     - 57.30
-     - 40.30
+     - 48.33
+     - 57.36
+     - 40.20
    * - 9
-     - 46.91
-     - 55.56
-     - 39.12
+     - 46.93
+     - 55.67
+     - 39.07
    * - 10
-     - 45.48
-     - 53.84
-     - 37.94
+     - 45.50
+     - 53.94
+     - 37.89
    * - 11
-     - 44.25
-     - 52.35
-     - 36.94
+     - 44.28
+     - 52.47
+     - 36.91
    * - 12
-     - 42.97
-     - 50.82
-     - 35.89
+     - 43.00
+     - 50.92
+     - 35.85
    * - 13
-     - 41.82
-     - **49.45**
+     - 41.88
+     - **49.58**
      - 34.95
    * - 14
-     - 40.71
-     - 48.11
+     - 40.76
+     - 48.24
      - 34.03
    * - 15
-     - 39.72
-     - 46.92
-     - 33.22
+     - 39.79
+     - 47.06
+     - 33.23
    * - Rf1
      - 499.95
      - 584.53
@@ -180,14 +180,15 @@ at the commit that adds this table.
 The nearest code (bold) leaves two codes at either end at the extreme
 corners. Those corners are measured at their own temperature here. A part
 trimmed at 27 C needs fewer codes at ss_hot, because Rf1 rises by 3 % from
-27 C to 85 C. 1/Rin stays within 0.13 LSB of the straight line through codes
+27 C to 85 C. 1/Rin stays within 0.10 LSB of the straight line through codes
 0 and 15 at every corner, so the rtrim search can interpolate
-between the end codes. The step from code 7 to 8 is the largest, about 18 %
-above the mean at tt. On the schematic every step is equal to within 0.006 LSB,
-so the unevenness comes from the layout's parasitics.
+between the end codes. On the schematic every step is equal to within 0.006
+LSB, and the rest comes from the layout's parasitics.
 
 Hand check at tt. One Rf1 unit is 16.3/2.85 = 5.72 squares of 325 ohm, which is
 1859 ohm, plus 143 ohm for its two heads (the combined library's end term), so
 four in parallel make 500.5 ohm against 499.95 in the bench. At code 0, k is
-(26 x 3.224 + 25)/(6 x 3.224) = 5.63 by hand, 5.64 on the schematic and 5.69
-on the extraction.
+(25 x 3.224 + 25)/(6 x 3.224) = 5.46 by hand and 5.47 on the schematic. The
+extraction gives 5.75, because the wiring of ``vn`` and its shields add about
+7 pF from ``vn`` to vss. That is part of Cg like the A0 capacitance, and the
+fixed part of Cg was sized with it in place.

@@ -811,26 +811,49 @@ CapacitorArray
 grid on a 2 um pitch, 0.14 um inside the capm (capm.4), and met4 covers the
 whole capm. The active grid is filled by ``common_centroid(units, columns)``,
 spare places become dummies, and one ring of dummy units of the same size is
-placed around the grid. Both plates of every dummy are tied to ``dummy`` by a
-via3 just outside its capm.
+placed around the grid. Both plates of every dummy are wired to ``dummy`` in
+the same way as the plates of an active unit.
 
 Units sit 1.2 um apart, plate to plate (capm.2b). Columns pair up around a
 routing channel, and the channel widths are mirrored through the middle of the
 array, so every capacitor with an even number of units has its centroid
-exactly at the centre. In each channel the bottom plates are routed on met3
-tracks and the top plates on met4 tracks, and every track runs straight down
-to the bottom of the array. Tabs reach the tracks at mid-height of each
-plate. The tracks are ordered so that no tab crosses another net's track on
-its own layer, and neighbouring units on one net share a track. No track
-runs over a plate, and every met3 track keeps 1.2 um from the plates that it
-does not belong to (capm.2b_a, and Magic's 1.34 um from capm, capm.11).
+exactly at the centre. Each side of a channel has one slot per row of the
+grid, 2.7 um wide, and the unit of that row (or of every other row, for the
+middle column of an odd column count) is wired in it. A slot holds the bottom
+plate's met3 track, the top plate's met4 track 0.9 um further out, and a
+dummy shield on met3 and met4. Rows further up take slots further from the
+plates. Tabs reach the tracks at mid-height of each plate, and every track
+runs straight down out of the array. A shield runs up to just below the next
+tab of its side, so a tab crosses only tracks that have already ended, and
+every track has a dummy shield on both sides over its whole length. A met4
+dummy shield also runs in the 1.2 um gap above every unit and ends on the
+shield of that unit's slot, so no two top plates face each other across a row
+gap. No track runs over a plate, and every met3 track keeps 1.2 um from the
+plates that it does not belong to (capm.2b_a, and Magic's 1.34 um from capm,
+capm.11).
 
-Below the array the top-plate tracks drop to met3, and every track ends on a
-met4 bus of its net, one bus per port. From each bus one met3 stripe goes down
-into the port band at the bottom of the cell. The band holds no met4, and
-``Views.strap_band`` gives its height range, so a ``Block`` runs its straps
-only there. The band has room for one strap per port (2 um each and 1 um at
-both ends). The stripes are the pins, one per port, each labelled.
+Below the array the bottom tracks change to met4, and every track, including
+each port's own stripe, runs down over a region of met2 buses, one bus per
+port but ``dummy``. Each bus lies between two met2 shields under a met3 strip
+on ``dummy``, and a track reaches its own bus through a via stack in a hole of
+that strip. A track thus crosses other nets only with dummy metal between.
+The strips stay under 3 um high so that Magic's wide-metal spacing
+(met3.3c) never applies to them. Below the buses each stripe changes to met3
+and goes down into the port band at the bottom of the cell, with a dummy
+finger on either side. The band holds no met4, and ``Views.strap_band`` gives
+its height range, so a ``Block`` runs its straps only there. The band has room
+for one strap per port (2 um each and 1 um at both ends). The stripes are the
+pins, one per port, each labelled, and the ``dummy`` pin is one of the
+fingers.
+
+Because every unit is wired alike and the track and tab lengths grow
+linearly with the row, the wiring of a capacitor is its number of units times
+the same amount plus a term in its mean row, which the common centroid makes
+equal for every capacitor. The price is area. The channels grow with the
+number of rows, so an array of small units is mostly channel. On 10 um units
+the wiring adds about 2.4 fF per unit between the plates (beyond the 8.9 fF
+that Magic adds to every unit) and about 20 fF per unit from each plate to
+``dummy``.
 
 Capacitors may share a plate net. The ports are the distinct plate nets in
 order of appearance, then ``dummy``. The top plate is the one that met4
@@ -967,11 +990,35 @@ between its plates (8.9 fF on a 10 um unit, about 218 fF on a 50 um unit),
 on top of the device itself. The extra is proportional to the unit, so
 ratios hold, but absolute values from the extracted netlist read high.
 
-Neighbouring units of different capacitors, and their tracks 0.4 um apart,
-couple the plates of different capacitors. For ``CapacitorArray("cap_ratio",
-10, 10, (4, 4))`` Magic finds about 8 fF between the two top plates, and the
-wiring from each top plate to the grounded nets differs by 2.8 fF between the
-two, so the extracted ratio of the two 0.88 pF capacitors is off by 0.3 %.
+Magic's extraction of ``CapacitorArray("cap_ratio", 10, 10, (4, 4))`` was
+read to check the wiring (``ext2spice cthresh 0``, as in the tests).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Coupling (fF)
+     - shared tracks, side by side
+     - a slot per unit, shielded
+   * - b0 to t0 / b1 to t1
+     - 42.5 / 41.1
+     - 45.2 / 45.2
+   * - b0 to t1 / b1 to t0
+     - 5.3 / 0.49
+     - 0.06 / below 0.01
+   * - t0 to t1
+     - 8.3
+     - below 0.01
+   * - t0 / t1 to every grounded net
+     - 59.7 / 56.9
+     - 131.0 / 131.3
+
+The ratio bench (``benches/capacitor_ratio.sp``) sees the first two rows. The
+remaining b0 to t1 coupling is between neighbouring units. With
+``columns=2`` the middle channel of the array is empty, and units of two
+capacitors then face each other across 1.2 um with no shield, which couples
+their top plates by 1.8 fF. Such a grid still ratios well, because the ratio
+bench drives both top plates together.
 
 .. image:: primitives/capacitor_array.png
    :alt: Layout of capacitor_example, seven 5 um units in a ring of dummies

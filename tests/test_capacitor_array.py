@@ -483,19 +483,46 @@ def test_magic_extracts_the_same_units(tmp_path):
     assert ("vn", "a", "l=4.5", "w=3") in extracted
 
 
-@pytest.fixture(scope="module")
-def ratio_wiring(tmp_path_factory):
-    """Magic's wiring capacitances of the cap_ratio cell, by net pair, in fF."""
-    folder = tmp_path_factory.mktemp("ratio")
-    item = CapacitorArray("cap_ratio", 10, 10, (4, 4), plates=(("t0", "b0"), ("t1", "b1")))
+SCALE = {"a": 1e-3, "f": 1.0, "p": 1e3}
+
+
+def femtofarads(text: str) -> float:
+    """A capacitance as ext2spice writes it (42.4f, 0.17p or 4.2e-14), in fF."""
+    if text and text[-1] in SCALE:
+        return float(text[:-1]) * SCALE[text[-1]]
+    value = float(text)
+    if "e" not in text.lower():
+        raise ValueError(f"capacitance {text!r} has no unit")
+    return value * 1e15
+
+
+@pytest.mark.parametrize("text, value", [("42.5f", 42.5), ("0.17p", 170.0), ("490a", 0.49), ("5.3e-15", 5.3)])
+def test_femtofarads(text, value):
+    assert femtofarads(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["", "f", "4.2", "4.2n", "4.2fF", "x1f"])
+def test_femtofarads_rejects_garbled_values(text):
+    with pytest.raises(ValueError):
+        femtofarads(text)
+
+
+def wiring(item, folder: Path) -> dict:
+    """Magic's wiring capacitances of a cell, by net pair, in fF."""
     paths = item.write(folder)
     found = {}
     for line in magic(paths["gds"], item.name, folder, capacitance=True).splitlines():
         words = line.split()
         if words and words[0].startswith("C"):
-            found[frozenset(words[1:3])] = float(words[3].rstrip("f"))
+            found[frozenset(words[1:3])] = femtofarads(words[3])
     assert found, "Magic wrote no wiring capacitance"
     return found
+
+
+@pytest.fixture(scope="module")
+def ratio_wiring(tmp_path_factory):
+    item = CapacitorArray("cap_ratio", 10, 10, (4, 4), plates=(("t0", "b0"), ("t1", "b1")))
+    return wiring(item, tmp_path_factory.mktemp("ratio"))
 
 
 CAPACITOR_FF = 4 * 2.0 * 10.15 ** 2  # four 10 um units at tt
@@ -506,17 +533,86 @@ def grounded(wiring, top, other_top):
     return sum(value for pair, value in wiring.items() if top in pair and other_top not in pair)
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="tabs and tracks differ in length and t0 runs beside more dummies, so Magic finds "
-                          "59.7 fF of wiring on t0 and 56.9 fF on t1, a 0.32 % ratio error with the bottoms "
-                          "grounded")
 def test_ratio_wiring_balanced(ratio_wiring):
     first, second = grounded(ratio_wiring, "t0", "t1"), grounded(ratio_wiring, "t1", "t0")
     assert abs(first - second) < 0.001 * CAPACITOR_FF
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="neighbouring units and met4 tracks 0.4 um apart couple the top plates t0 and t1 "
-                          "by about 8 fF, 1 % of each capacitor; no shield runs between nets yet")
 def test_top_plates_of_two_capacitors_barely_couple(ratio_wiring):
-    assert ratio_wiring[frozenset(("t0", "t1"))] < 0.001 * CAPACITOR_FF
+    assert ratio_wiring.get(frozenset(("t0", "t1")), 0.0) < 0.001 * CAPACITOR_FF
+
+
+def driven(wiring, bottom, tops):
+    """Wiring capacitance that a bottom plate sees when all the top plates are driven together."""
+    return sum(value for pair, value in wiring.items() if bottom in pair and pair & set(tops))
+
+
+UNIT_FF = 2.0 * 10.15 ** 2
+
+
+@pytest.mark.parametrize("units, columns", [
+    ((4, 4), 0), ((4, 4), 4), ((4, 4), 2), ((8, 8), 0), ((2, 6), 0), ((6, 2), 0), ((1, 2, 4), 0),
+], ids=str)
+def test_wiring_per_unit_alike(tmp_path, units, columns):
+    """Each capacitor's wiring, per unit, as the ratio bench sees it: bottoms held, tops driven."""
+    item = make(units=units, columns=columns)
+    found = wiring(item, tmp_path)
+    tops = [top for top, _ in item.plates]
+    per_unit = [driven(found, bottom, tops) / count for (_, bottom), count in zip(item.plates, units)]
+    assert max(per_unit) - min(per_unit) < 0.001 * UNIT_FF, per_unit
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="columns=2 leaves the middle channel empty, so units of t0 and t1 face each other "
+                          "1.48 um apart with no shield and couple by 1.8 fF")
+def test_top_plates_across_an_empty_channel_barely_couple(tmp_path):
+    found = wiring(make(columns=2), tmp_path)
+    assert found.get(frozenset(("t0", "t1")), 0.0) < 0.001 * CAPACITOR_FF
+
+
+# bottom tracks kept away from the top tracks of other capacitors
+
+APART = capacitors.TRACK + 2 * capacitors.TRACK_SPACE
+NEIGHBOURS = [("met2", "met2"), ("met2", "met3"), ("met3", "met2"), ("met3", "met3"), ("met3", "met4"),
+              ("met4", "met3"), ("met4", "met4")]
+
+
+def too_close(first: kdb.Region, second: kdb.Region, distance: int) -> bool:
+    return not first.separation_check(second, distance).is_empty() or not (first & second).is_empty()
+
+
+@pytest.mark.parametrize("gap, close", [(APART, False), (APART - 5, True), (0, True), (-200, True)])
+def test_too_close_at_the_limit(gap, close):
+    first = kdb.Region(kdb.Box(0, 0, 500, 10000))
+    second = kdb.Region(kdb.Box(500 + gap, 0, 1000 + gap, 10000))
+    assert too_close(first, second, APART) is close
+    assert too_close(second, first, APART) is close
+
+
+def foreign_pairs(item) -> list[tuple[str, str]]:
+    """(bottom, top) nets that no capacitor joins, dummy left out."""
+    own = set(item.plates)
+    bottoms = dict.fromkeys(bottom for _, bottom in item.plates)
+    tops = dict.fromkeys(top for top, _ in item.plates)
+    return [(bottom, top) for bottom in bottoms for top in tops
+            if (top, bottom) not in own and bottom != top and item.dummy not in (bottom, top)]
+
+
+@pytest.mark.parametrize("units, plates, columns", [
+    ((4, 4), (), 0), ((4, 4), (), 4), ((1, 2, 4), (), 0), ((2, 6), (), 0), ((6, 2), (), 0),
+    ((3, 3, 1), (), 3), ((4, 4), (("t1", "b1"), ("t0", "b0")), 0),
+    ((4, 4, 4), (("a", "x"), ("b", "y"), ("c", "z")), 0),
+], ids=str)
+def test_bottom_tracks_apart_from_other_tops(tmp_path, units, plates, columns):
+    item = make(units=units, plates=plates, columns=columns)
+    written = read_written(item.write(tmp_path))
+    l2n, _, _ = nets(written)
+    circuit = l2n.netlist().top_circuit()
+    pairs = foreign_pairs(item)
+    assert pairs
+    for bottom, top in pairs:
+        for lower, upper in NEIGHBOURS:
+            first = l2n.shapes_of_net(circuit.net_by_name(bottom), l2n.layer_by_name(lower), True)
+            second = l2n.shapes_of_net(circuit.net_by_name(top), l2n.layer_by_name(upper), True)
+            assert not first.is_empty() and not second.is_empty(), (bottom, top, lower, upper)
+            assert not too_close(first, second, APART), (bottom, top, lower, upper)

@@ -35,7 +35,7 @@ SLOT = 3 * PITCH  # bottom track, top track and shield of one row
 TAB = 800
 TAB_GAP = 200
 
-# below the array: via3 drops, met2 buses under a met3 plane, then the port band
+# below the array: via3 drops, met2 buses under dummy met3, then the port band
 DROP = 800
 BUS = 800
 STRIPE = 600
@@ -82,10 +82,12 @@ class CapacitorArray(Primitive):
     by unit_length_um, contacted by via3 to met4. The units of all capacitors
     share one grid (remlay.primitives.centroid.common_centroid); spare places
     and a ring of units around the grid are dummies with both plates on dummy.
-    Top plates are routed on met4 and bottom plates on met3, in the channels
-    between columns. Below the array, each port's net comes down as a met3
-    stripe into a band that holds no met4, where a Block straps the ports;
-    Views.strap_band gives its heights.
+    Every unit has its own slot in the channel beside its column: a met3
+    track for the bottom plate, a met4 track for the top plate and a dummy
+    shield, and a met4 dummy shield runs in the gap above it. Below the array
+    the tracks reach met2 buses that lie under dummy met3, and each port's net
+    comes down as a met3 stripe into a band that holds no met4, where a Block
+    straps the ports; Views.strap_band gives its heights.
 
     name: cell and subcircuit name, a SPICE name.
     unit_width_um, unit_length_um: capm size of one unit along x and y, 2.0 to
@@ -228,19 +230,21 @@ class CapacitorArray(Primitive):
             for column in range(columns):
                 self._unit(drawing, plate(row, column))
 
-        # the region below the array, from the top down
+        # the region below the array, from the top down: each met2 bus between two met2
+        # shields under a met3 strip; the strips stay under 3 um so that Magic never takes
+        # them for wide metal
         bus_nets = [net for net in self.ports if net != dummy]
         drop = (-MET3_CLEAR - DROP, -MET3_CLEAR)
         plane_top = drop[0] - TRACK_SPACE
-        shields, buses = [], {}
-        y = plane_top - TRACK_SPACE
-        for net in bus_nets + [None]:
+        shields, buses, strips = [], {}, []
+        y = plane_top
+        for net in bus_nets:
             shields.append((y - TRACK, y))
-            y -= TRACK + TRACK_SPACE
-            if net is not None:
-                buses[net] = (y - BUS, y)
-                y -= BUS + TRACK_SPACE
-        plane_bottom = y
+            buses[net] = (y - TRACK - TRACK_SPACE - BUS, y - TRACK - TRACK_SPACE)
+            shields.append((buses[net][0] - TRACK_SPACE - TRACK, buses[net][0] - TRACK_SPACE))
+            strips.append((shields[-1][0], y))
+            y = shields[-1][0] - TRACK_SPACE
+        plane_bottom = strips[-1][0]
         step = (plane_bottom - TRACK_SPACE - DROP, plane_bottom - TRACK_SPACE)
         band = (step[0] - TRACK_SPACE - band_height(len(self.ports)), step[0] - TRACK_SPACE)
 
@@ -322,7 +326,7 @@ class CapacitorArray(Primitive):
             drawing.add(tech.MET4, Box(x, step[0], x + STRIPE, plane_top))
             verticals.append((net, x, STRIPE))
 
-        # every met4 track down to its own met2 bus, through a hole in the dummy plane
+        # every met4 track down to its own met2 bus, through a hole in the dummy met3
         left = min(xs[0], min(x for _, x, _ in verticals)) - TRACK_SPACE
         right = max(right_edge, max(x + size for _, x, size in verticals)) + TRACK_SPACE
         for net, x, size in verticals:
@@ -338,7 +342,12 @@ class CapacitorArray(Primitive):
             drawing.add(tech.MET2, Box(left, shield0, right, shield1))
             for x in (left, right - TRACK):
                 via(drawing, "met2", "met3", Box(x, shield0, x + TRACK, shield1))
-        plane = kdb.Region(kdb.Box(left, plane_bottom, right, plane_top)) - kdb.Region(holes)
+        plane = kdb.Region()
+        for strip0, strip1 in strips:
+            plane.insert(kdb.Box(left, strip0, right, strip1))
+        for x in (left, right - TRACK):
+            plane.insert(kdb.Box(x, plane_bottom, x + TRACK, plane_top))
+        plane -= kdb.Region(holes)
         drawing.cell.shapes(drawing.index(tech.MET3.gds)).insert(plane)
 
         bottom = drawing.bbox().y0
