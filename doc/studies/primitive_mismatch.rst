@@ -264,8 +264,24 @@ Monte Carlo against the hand figures
      - 0.0333 (R4)
      - 0.0333 (R5)
      - 0.080 (R5)
+   * - ``res_ratio``, % (drawn, extracted)
+     - 0.551
+     - 1.009 (R11)
+     - 0.624 (R11)
+     - not run
+     - not run
+   * - ``cap_ratio``, % (drawn, extracted)
+     - 0.0327
+     - 0.080 (R11)
+     - 0.0344 (R11)
+     - not run
+     - not run
 
 Every Monte Carlo sigma of 300 samples lies within 5 % of its hand figure.
+The drawn ``res_ratio`` gave 0.624 % over a hundred samples, 13 % above the
+hand figure and inside its row. The drawn ``cap_ratio`` carries a wiring
+offset of -0.006 to -0.007 % in its nominal runs, which its worst row
+includes.
 The first hundred samples of the matched mirror gave 0.716 %, 15 % low, which
 is two standard errors of a hundred-sample sigma, and three hundred gave
 0.843 %. A first hand figure
@@ -383,6 +399,9 @@ side and four ``sky130_fd_pr__cap_mim_m3_1`` of 10 x 10 um in parallel a side.
    * - R10
      - as R9, with ``--samples 300``
      - about 1 min
+   * - R11
+     - ``make signoff JOBS=8`` at 514cd7a, the drawn ``res_ratio`` and ``cap_ratio`` with the shielded capacitor routing
+     - 70 s for the primitives
    * - R7
      - plain ngspice on ``tt_mm`` of the combined library: 300 lone fingers of each device at its cell's bias, and the operating point of the c28 reference at each corner
      - about 1 min
