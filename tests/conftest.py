@@ -1,6 +1,8 @@
-"""Readers for the SPICE, GDS and LEF views that primitives and blocks write."""
+"""Readers for the SPICE, GDS and LEF views that primitives and blocks write, and benches run by hand."""
 
+import os
 import re
+import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -144,3 +146,28 @@ def write_views(tmp_path):
         return read_written(paths)
 
     return write
+
+
+# benches run by hand
+
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+
+
+def run_bench(folder: Path, deck: Path, head: list[str], params: list[str], timeout: int = 300):
+    """A bench deck in `folder` as signoff assembles a run: our head lines, the deck's body, our params.
+
+    Returns the figures printed as `name = number` and the whole log.
+    """
+    body = deck.read_text().split("\n")[1:]
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    text = "\n".join([f"* {deck.name} by hand", *head,
+                      *[line for line in body if line.strip().lower() != ".end"],
+                      *params, ".end", ""])
+    (folder / "run.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                          timeout=timeout, env=dict(os.environ, SPICE_USERINIT_DIR=str(folder),
+                                                    OMP_NUM_THREADS="1"))
+    log = done.stdout + done.stderr
+    values = {name: float(value)
+              for name, value in re.findall(r"(?m)^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", log)}
+    return values, log, done.returncode

@@ -1,19 +1,17 @@
 """benches/a0.sp on the schematic views, assembled the way signoff assembles a run."""
 
-import os
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
+from conftest import run_bench
 from remlay import tech
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "a0.sp"
 CELLS = [ROOT / "views" / "spice" / "pa_input_array.spice", ROOT / "views" / "spice" / "pa_tail_mirror.spice"]
 FIGURES = ["vcm_v", "tail_v", "itail_ma", "en_1mhz_nv", "en_3mhz_nv", "en_10mhz_nv"]
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 
 
 def cells_text() -> str:
@@ -21,21 +19,13 @@ def cells_text() -> str:
 
 
 def run(folder: Path, deck_text: str | None = None, cells: str | None = None):
-    body = (deck_text or DECK.read_text()).split("\n")[1:]
     (folder / "cells.spice").write_text(cells if cells is not None else cells_text())
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    text = "\n".join(["* a0 test", f".lib {tech.pdk_root()}/libs.tech/combined/sky130.lib.spice tt", ".temp 27",
-                      ".include cells.spice",
-                      *[line for line in body if line.strip().lower() != ".end"],
-                      ".param vdd=1.8", ".param iref=1e-05", ".end", ""])
-    (folder / "run.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                          timeout=300, env=dict(os.environ, SPICE_USERINIT_DIR=str(folder),
-                                                OMP_NUM_THREADS="1"))
-    log = done.stdout + done.stderr
-    values = {name: float(value)
-              for name, value in re.findall(r"(?m)^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", log)}
-    return values, log, done.returncode
+    deck = DECK
+    if deck_text is not None:
+        deck = folder / "a0_changed.sp"
+        deck.write_text(deck_text)
+    head = [f".lib {tech.pdk_root()}/libs.tech/combined/sky130.lib.spice tt", ".temp 27", ".include cells.spice"]
+    return run_bench(folder, deck, head, [".param vdd=1.8", ".param iref=1e-05"])
 
 
 def with_search(lowest: float = 0.5, highest: float = 1.6, most_steps: int = 12) -> str:

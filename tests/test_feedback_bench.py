@@ -1,15 +1,13 @@
 """benches/feedback.sp on ideal stand-ins of pa_feedback, whose k and Rf1 are known by hand."""
 
-import os
-import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
+from conftest import run_bench
+
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "feedback.sp"
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 
 
 def stand_in(fixed_pf: float, segments_pf=(2, 4, 8, 16), cf2_pf: float = 6, rf1: float = 500) -> str:
@@ -25,18 +23,7 @@ def stand_in(fixed_pf: float, segments_pf=(2, 4, 8, 16), cf2_pf: float = 6, rf1:
 
 
 def run(folder: Path, cells: str):
-    body = DECK.read_text().split("\n")[1:]
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    text = "\n".join(["* feedback test", cells,
-                      *[line for line in body if line.strip().lower() != ".end"],
-                      ".param vdd=1.8", ".param cin=0", ".end", ""])
-    (folder / "run.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                          timeout=120, env=dict(os.environ, SPICE_USERINIT_DIR=str(folder),
-                                                OMP_NUM_THREADS="1"))
-    log = done.stdout + done.stderr
-    values = {name: float(value)
-              for name, value in re.findall(r"(?m)^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", log)}
+    values, log, _ = run_bench(folder, DECK, [cells], [".param vdd=1.8", ".param cin=0"], timeout=120)
     return values, log
 
 

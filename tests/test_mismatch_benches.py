@@ -1,36 +1,25 @@
 """The mismatch benches, run by hand on stand-in netlists whose figure is known."""
 
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
+from conftest import run_bench
 from remlay import tech
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tests" / "cases"))
 import mismatch_standins as standins  # noqa: E402
 
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 
 
 def run(folder: Path, deck: str, cells: str) -> tuple[dict[str, float], str]:
     """The deck at tt without mismatch, assembled as signoff assembles a run."""
-    body = (ROOT / "benches" / deck).read_text().split("\n")[1:]
     (folder / "cells.spice").write_text(cells)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    text = "\n".join([f"* {deck} by hand", f".lib {tech.pdk_root()}/libs.tech/combined/sky130.lib.spice tt",
-                      ".temp 27", ".include cells.spice",
-                      *[line for line in body if line.strip().lower() != ".end"],
-                      ".param vdd=1.8", ".param iref=1e-05", ".end", ""])
-    (folder / "run.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=300,
-                          env=dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1"))
-    log = done.stdout + done.stderr
-    values = {name: float(value) for name, value in re.findall(r"(?m)^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", log)}
+    head = [f".lib {tech.pdk_root()}/libs.tech/combined/sky130.lib.spice tt", ".temp 27", ".include cells.spice"]
+    values, log, _ = run_bench(folder, ROOT / "benches" / deck, head, [".param vdd=1.8", ".param iref=1e-05"])
     return values, log
 
 

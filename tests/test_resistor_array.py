@@ -440,3 +440,10 @@ def test_bad_parameters_draw_nothing(tmp_path):
     with pytest.raises(ValueError):
         make(width_um=1.4).write(tmp_path)
     assert list(tmp_path.rglob("*")) == []
+
+
+def test_count_errors_name_the_field_and_what_to_change():
+    with pytest.raises(ValueError, match=r"ResistorArray.units = .*must hold 1 to \d+ resistors"):
+        ResistorArray("r", 1.41, 8.0, ())
+    with pytest.raises(ValueError, match=r"units in all, at most \d+ are allowed; use longer units"):
+        ResistorArray("r", 1.41, 8.0, (500, 500, 500, 500, 1))

@@ -52,6 +52,20 @@ def need_int(owner, field, value, low, high):
         raise ValueError(f"{owner}.{field} = {value!r}: allowed range is {low} to {high}")
 
 
+def need_counts(owner, field, counts, most, per_element, most_total, element, advice):
+    """Unit counts, one per element; returns their total."""
+    if not 1 <= len(counts) <= most:
+        raise ValueError(f"{owner}.{field} = {counts!r}: must hold 1 to {most} {element}s, one unit "
+                         "count each, such as (4, 4)")
+    for index, count in enumerate(counts):
+        need_int(owner, f"{field}[{index}]", count, *per_element)
+    total = sum(counts)
+    if total > most_total:
+        raise ValueError(f"{owner}.{field} = {counts!r}: {total} units in all, at most {most_total} "
+                         f"are allowed; {advice}")
+    return total
+
+
 def need_bool(owner, field, value):
     if not isinstance(value, bool):
         raise ValueError(f"{owner}.{field} = {value!r}: allowed values are False, True")

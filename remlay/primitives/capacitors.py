@@ -7,7 +7,7 @@ import klayout.db as kdb
 
 from remlay import tech, views
 from remlay.geometry import Box, Drawing, cut_positions, nm
-from remlay.primitives.base import Primitive, Views, as_tuple, need_int, need_name, need_number
+from remlay.primitives.base import Primitive, Views, as_tuple, need_counts, need_int, need_name, need_number
 from remlay.primitives.centroid import SPARE, common_centroid
 from remlay.route import via
 
@@ -129,15 +129,8 @@ class CapacitorArray(Primitive):
         need_number(owner, "unit_width_um", self.unit_width_um, *UNIT_SIZE, step=0.005)
         need_number(owner, "unit_length_um", self.unit_length_um, *UNIT_SIZE, step=0.005)
 
-        if not 1 <= len(self.units) <= CAPACITORS:
-            raise ValueError(f"{owner}.units = {self.units!r}: must hold 1 to {CAPACITORS} capacitors, "
-                             "such as (4, 4)")
-        for index, count in enumerate(self.units):
-            need_int(owner, f"units[{index}]", count, *UNITS)
-        total = sum(self.units)
-        if total > TOTAL_UNITS:
-            raise ValueError(f"{owner}.units = {self.units!r}: {total} units in all, at most "
-                             f"{TOTAL_UNITS} are allowed; use larger units")
+        total = need_counts(owner, "units", self.units, CAPACITORS, UNITS, TOTAL_UNITS, "capacitor",
+                            "use larger units")
 
         plates = self.plates or tuple((f"t{index}", f"b{index}") for index in range(len(self.units)))
         if len(plates) != len(self.units):

@@ -7,7 +7,7 @@ import numpy as np
 
 from remlay import tech, views
 from remlay.geometry import Box, Drawing, cut_positions, nm
-from remlay.primitives.base import Primitive, Views, need_choice, need_int, need_name, need_number
+from remlay.primitives.base import Primitive, Views, need_choice, need_counts, need_int, need_name, need_number
 from remlay.primitives.centroid import SPARE, common_centroid
 from remlay.route import via
 
@@ -165,15 +165,8 @@ class ResistorArray(Primitive):
         self.check_names()
         need_choice(owner, "width_um", self.width_um, tuple(WIDTHS))
         need_number(owner, "length_um", self.length_um, *LENGTH, step=0.005)
-        if not 1 <= len(self.units) <= RESISTORS:
-            raise ValueError(f"ResistorArray.units = {self.units!r}: must hold 1 to {RESISTORS} "
-                             "unit counts, one per resistor")
-        for index, count in enumerate(self.units):
-            need_int(owner, f"units[{index}]", count, *UNITS)
-        total = sum(self.units)
-        if total > TOTAL_UNITS:
-            raise ValueError(f"ResistorArray.units = {self.units!r}: {total} units in all, "
-                             f"at most {TOTAL_UNITS}")
+        total = need_counts(owner, "units", self.units, RESISTORS, UNITS, TOTAL_UNITS, "resistor",
+                            "use longer units")
         need_choice(owner, "connection", self.connection, CONNECTIONS)
         self._check_ends(owner)
         need_int(owner, "dummies", self.dummies, 1, 4)
