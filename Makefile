@@ -25,6 +25,9 @@ committed-views: views
 	for cell in $$($(PYTHON) -c 'import blocks.build as b; print(*b.CELLS)'); do \
 	    cp $(BUILD)/spice/$$cell.spice views/spice/ && cp $(BUILD)/lef/$$cell.lef views/lef/ || exit 1; \
 	done
+	for cell in $$($(PYTHON) -c 'import blocks.build as b; print(*b.SCHEMATICS)'); do \
+	    cp $(BUILD)/spice/$$cell.spice views/spice/ || exit 1; \
+	done
 	for cell in $$(cd tests/cases && $(PYTHON) -c 'import primitive_cells as p; print(*p.CELLS)'); do \
 	    cp $(BUILD)/primitives/spice/$$cell.spice views/primitives/spice/ && cp $(BUILD)/primitives/lef/$$cell.lef views/primitives/lef/ || exit 1; \
 	done

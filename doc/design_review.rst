@@ -283,6 +283,57 @@ the primitive cells) turned up these cases.
        guard-ring check stands in.
      - ``test_guard_ring_cell.py``.
 
+Shaper OTA, first iteration
+---------------------------
+
+The first schematic of the shaper OTA and its benches (Shaper OTA, and the
+Shaper OTA gain-bandwidth study) turned up these cases. The OTA is not finished,
+and every row it misses is in the pending list with its figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 34 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The second OTA drives the pad load (review case 1 of the revised
+       plan).
+     - was: power row
+     - 200 ohm of ``res_high_po`` in series at each output. With the load,
+       the differential margin is 81.6 degrees or more at 2.53 mA (tt).
+     - Rows ``shaper_ota_pm_dm_loaded`` and ``shaper_ota_supply``, met on the
+       schematic.
+   * - The time-constant trim of 0.7 to 1.35 cannot bring ss_hot to 38 ns
+       with two codes to spare at any GBW, even with ideal OTAs. It is
+       centred too high and is too narrow for the RC spread of 1.31 to 0.75.
+     - blocks peaking_time
+     - Not done yet. The study finds that 0.515 to 1.231 of today's
+       capacitors keeps two codes at both ends with 250 MHz at ss_hot.
+     - Shaper OTA gain-bandwidth study. The shaper stages come in a later step.
+   * - With 300 MHz OTAs the HG output is about 0.87 V at 80 uA and tt in the
+       behavioural model, against the budget's 1.0 V.
+     - full scale
+     - Not done yet. The stage gains are set with the shaper stages.
+     - Shaper OTA gain-bandwidth study.
+   * - In stage 1 the inputs follow the outputs, and the input pair's tail
+       (0.17 V, 0.26 mS) closes a positive common-mode path. The outputs
+       oscillate after start-up at tt and ff_cold, and the common-mode loop
+       opened at its sense pins reads as positive feedback.
+     - blocks the OTA
+     - Not found yet. The start-up sinks cure the latch at zero, and a
+       weaker common-mode amplifier latched again. The tail needs headroom
+       or output resistance.
+     - Rows ``shaper_ota_startup_level``, ``shaper_ota_startup_ripple`` and
+       ``shaper_ota_pm_cm``, open.
+   * - R1 = 500 ohm and R2 = 4 kohm alone give 40 nA of ENI at ss_hot, the
+       whole share of the first shaper stage, before the OTA's 12.8 nV/rtHz
+       at 1 MHz.
+     - blocks eni
+     - Not done yet. Lower R1 and R2 and a larger input pair.
+     - Row ``shaper_ota_eni``, open at 80.9 nA.
+
 Input clamp study
 -----------------
 
