@@ -24,7 +24,8 @@ devices. The ring itself is always a separate `GuardRing`.
 The channel is a fully differential, line-terminating charge preamplifier with
 a CR-(RC)^2 shaper. The cells built so far are the A0 input array
 (`pa_input_array`), its tail bias (`pa_tail_mirror`) and the feedback network
-with its input-resistance trim (`pa_feedback`). `doc/` holds the design
+with its input-resistance trim (`pa_feedback`). The shaper OTA (`shaper_ota`)
+exists as a schematic only, and its open problems are in `signoff/pending`. `doc/` holds the design
 notes and the design review.
 
 ## Usage
