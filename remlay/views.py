@@ -21,12 +21,17 @@ def format_um(value_nm: int) -> str:
 
 
 def device_lines(kind: str, length: int, counts: Counter, body: str) -> list[str]:
-    """Kit device instances, one line per terminal set and width, with the finger count as m."""
+    """Kit device instances, one line per terminal set and width, with the finger count as m.
+
+    The kit scales a device's mismatch by 1/sqrt(l*w*mult), so mult carries the
+    finger count too: the fingers of one line then share a draw of the right
+    spread. LVS drops mult.
+    """
     lines = []
     for number, ((label, drain, gate, source, width), fingers) in enumerate(sorted(counts.items())):
         name = f"X{label}{number}"
         lines.append(f"{name} {drain} {gate} {source} {body} sky130_fd_pr__{kind} "
-                     f"w={format_um(width)} l={format_um(length)} m={fingers}")
+                     f"w={format_um(width)} l={format_um(length)} mult={fingers} m={fingers}")
     return lines
 
 

@@ -57,10 +57,17 @@ def test_missing_cell_prints_no_figure(tmp_path, deck):
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: the schematic views write a device's fingers as one kit "
-                   "instance with m=, and the kit divides its mismatch by sqrt(l*w*mult) with mult left at 1, so "
-                   "all fingers share one draw and a --schematic mismatch run overstates the pair offset about "
-                   "four times")
+                   "instance with m= and mult=, so its fingers share one mismatch draw; mult gives that draw the "
+                   "spread of the finger count (run R12 of the primitive mismatch study), but the fingers of a "
+                   "device do not vary against each other")
 def test_schematic_fingers_draw_their_own_mismatch():
     text = (ROOT / "views" / "primitives" / "spice" / "pair.spice").read_text()
     counts = [int(count) for gate, count in re.findall(r"(?m)^X[AB]\d+ \S+ (\S+) .* m=(\d+)$", text)]
     assert counts and all(count == 1 for count in counts)
+
+
+def test_schematic_devices_carry_their_finger_count_as_mult():
+    text = (ROOT / "views" / "primitives" / "spice" / "pair.spice").read_text()
+    found = re.findall(r"(?m)^X\S+ .* sky130_fd_pr__[np]fet_\S+ .* mult=(\d+) m=(\d+)$", text)
+    assert len(found) == len(re.findall(r"(?m)^X", text)) == 3
+    assert all(mult == count for mult, count in found)

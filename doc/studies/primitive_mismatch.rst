@@ -33,17 +33,20 @@ combined library with the continuous models, not ``libs.tech/ngspice``. A
 deck that sets its own seed (``setseed``, ``mc_source``) is refused, and so
 is a row whose samples all print the same value.
 
-The schematic and the extraction both get the switch, but they do not get the
-same mismatch. Every instance of a kit subcircuit draws its own ``AGAUSS``,
-and the kit divides each coefficient by ``sqrt(l*w*mult)``, where ``mult``
-stays 1 whatever ``m`` the instance has. Magic extracts every finger as an
-instance, so the extraction has one draw per finger, as the silicon has. Our
-schematic views write all fingers of a device as one instance with ``m=``,
-so they share one draw with the sigma of a single finger, which overstates
-the spread by about the square root of the finger count. Run R6 gave 5.12 mV
-of offset sigma for ``pair`` on the schematic against 0.94 mV extracted. The
-rows judge the extraction, and a ``--schematic`` run of a mismatch row is
-not meaningful (both sigma rows fail it).
+The schematic and the extraction both get the switch, but they do not draw
+the mismatch in the same way. Every instance of a kit subcircuit draws its
+own ``AGAUSS``, and the kit divides each coefficient by ``sqrt(l*w*mult)``.
+Magic extracts every finger as an instance, so the extraction has one draw
+per finger, as the silicon has. Our schematic views write all fingers of a
+device as one instance with ``m=`` and the same count as ``mult=``, so the
+fingers share one draw whose spread is that of their mean (LVS drops
+``mult``). Without ``mult`` the shared draw had the spread of a single finger:
+run R6 gave 5.12 mV of offset sigma for ``pair`` on the schematic against
+0.94 mV extracted. With it, run R12 gives 1.067 mV on the schematic, inside
+the sigma row and 8 % above the hand figure of 0.990 mV. A schematic
+mismatch run is therefore a fair estimate of a pair's offset, although the
+fingers of one device never vary against each other in it. The rows still
+judge the extraction.
 
 Kit coefficients
 ----------------
@@ -402,6 +405,9 @@ side and four ``sky130_fd_pr__cap_mim_m3_1`` of 10 x 10 um in parallel a side.
    * - R11
      - ``make signoff JOBS=8`` at 514cd7a, the drawn ``res_ratio`` and ``cap_ratio`` with the shielded capacitor routing
      - 70 s for the primitives
+   * - R12
+     - ``signoff sim signoff/primitives.toml pair --schematic -j 4``, with ``mult=`` in the schematic views
+     - 12 s
    * - R7
      - plain ngspice on ``tt_mm`` of the combined library: 300 lone fingers of each device at its cell's bias, and the operating point of the c28 reference at each corner
      - about 1 min
