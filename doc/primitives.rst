@@ -112,7 +112,7 @@ A net given twice (such as body tied to source) appears once.
      - cell, subcircuit and macro name
    * - ``device``
      -
-     - ``"nfet_01v8"``, ``"pfet_01v8"``
+     - ``"nfet_01v8"``, ``"pfet_01v8"``, ``"nfet_g5v0d10v5"``, ``"pfet_g5v0d10v5"``
      - required
      - kit device
    * - ``finger_width_um``
@@ -122,7 +122,7 @@ A net given twice (such as body tied to source) appears once.
      - width of each finger
    * - ``length_um``
      - um
-     - 0.15 to 20.0
+     - 0.15 to 20.0 (0.5 to 20.0 for the g5v0d10v5 devices)
      - required
      - gate length
    * - ``fingers``
@@ -162,7 +162,7 @@ A net given twice (such as body tied to source) appears once.
      - body net, on the taps and the dummy gates
    * - ``guard``
      -
-     - ``None``, ``"p"``, ``"n"``
+     - ``None``, ``"p"``, ``"n"`` (not ``"n"`` for ``pfet_g5v0d10v5``)
      - ``None``
      - guard mark to draw (see Guard marks)
 
@@ -177,9 +177,79 @@ primitives.
 2.0/0.5 um on one row with one dummy at each end. Its netlist is::
 
     .subckt mos_example d g s b
-    XM0 d g s b sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=4
-    Xdummy1 s b s b sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=2
+    XM0 d g s b sky130_fd_pr__nfet_01v8 w=2 l=0.5 mult=4 m=4
+    Xdummy1 s b s b sky130_fd_pr__nfet_01v8 w=2 l=0.5 mult=2 m=2
     .ends mos_example
+
+Thick-oxide devices
+~~~~~~~~~~~~~~~~~~~
+
+``nfet_g5v0d10v5`` and ``pfet_g5v0d10v5`` are the kit's 5 V devices with
+thick gate oxide, which we use on the 3.3 V supply (the A1 output stage).
+They are drawn as the same rows of fingers, with the same contacts, tracks
+and stripes, and the netlist names ``sky130_fd_pr__nfet_g5v0d10v5`` or
+``sky130_fd_pr__pfet_g5v0d10v5``. Three things change in the layout:
+
+* The whole array, taps included, sits in one ``hvi`` rectangle (GDS 75/20),
+  the thick-oxide marker. Magic reads diffusion under ``hvi`` as a thick-oxide
+  device and extracts it under the kit's name, so no other marker is needed.
+* The pfet's n well encloses its diffusion and taps by 0.33 um instead of
+  0.18 um. The kit requires a thick-oxide n well to lie inside ``hvi``, so
+  for the pfet ``hvi`` is drawn over exactly the well.
+* Every nfet row is covered by the n-tip implant ``hvntm`` (GDS 125/20),
+  0.185 um beyond its diffusion, as in the kit's own devices. Magic ignores
+  this layer, so it matters to the masks only.
+
+The shortest gate is 0.5 um, and a shorter one is refused with the rule
+name (``Mos.length_um = 0.15: must be at least 0.5 um for nfet_g5v0d10v5
+(kit rule hvpoly.13)``). The poly endcap rule (poly.8, 0.13 um) is the same
+for both oxides, and every gate runs on through its contact bar to 0.485 um
+past the diffusion, so nothing changes there. ``DifferentialPair`` and
+``CurrentMirror`` take the same device names and the same length limits.
+
+The rules that set the drawing, with the values that ``remlay/tech.py`` reads
+from the kit's KLayout decks and Magic tech file:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 68
+
+   * - Kit rule
+     - Value
+     - How it is met
+   * - hvpoly.13
+     - 0.5 um
+     - shortest ``length_um`` of a thick device
+   * - hvdifftap.22
+     - 0.18 um
+     - ``hvi`` beyond the outer taps of an nfet array
+   * - hvdifftap.17, .19
+     - 0.33 um
+     - n well beyond the p diffusion and n taps of a pfet array
+   * - hvnwell.9
+     -
+     - ``hvi`` drawn over the whole pfet well
+   * - hvntm.3
+     - 0.185 um
+     - ``hvntm`` beyond each nfet row
+   * - hvnwell.8
+     - 2.0 um
+     - thick-oxide n well to any other n well, met by the 2 um gap of ``Block.row``
+   * - hvi.5, hvdifftap.23
+     - 0.7, 0.18 um
+     - ``hvi`` to an n well and to diffusion outside it, met by the 2 um gap
+       and the 1.5 um ring clearance of ``Block``
+
+The diffusion width (hvdifftap.14, 0.29 um) and the spacings inside ``hvi``
+(hvdifftap.15a and .15b, 0.3 and 0.37 um) are far below what the fingers and
+the 1.3 um gate zones between diffusion and taps already give.
+
+A ring placed by ``Block.guard`` is 1.5 um clear of the array, so the n well
+of an n ring would sit 1.32 um from the thick pfet's well, short of
+hvnwell.8. A thick pfet therefore takes ``guard="p"`` or no mark, and a p ring
+is its guard ring. A thick nfet takes either kind of ring. The sign-off
+library holds one of each device in a p ring, ``mos_nfet_g5`` and
+``mos_pfet_g5`` (four 5.0/0.5 um fingers on two rows).
 
 DifferentialPair
 ----------------

@@ -1,7 +1,9 @@
 """SKY130 layers and the design rules that the generators draw to.
 
-Every rule carries its name in the kit's KLayout deck (klayout/drc/sky130A_mr.drc)
-or, where that deck has no value for it, in Magic's tech file (magic/sky130A.tech).
+Every rule carries its name in the kit's KLayout manufacturing deck
+(klayout/drc/sky130A_mr.drc), in the kit's full KLayout deck (klayout/drc/sky130A.lydrc)
+where the manufacturing deck lacks it (the thick-oxide rules), or else in Magic's tech
+file (magic/sky130A.tech).
 The NPC margin around poly contacts has no rule name; it is the grow that Magic
 applies when it writes NPC. `kit_value` reads a rule back from those files, and the
 tests compare the two.
@@ -45,6 +47,9 @@ CAPM = Layer("capm", (89, 44))
 # precision poly resistor: body marker and implant
 POLY_RESISTOR = Layer("poly_resistor", (66, 13))
 RPM = Layer("rpm", (86, 20))
+# thick-oxide (5 V) devices: gate oxide marker and the n-tip implant of their nfets
+HVI = Layer("hvi", (75, 20))
+HVNTM = Layer("hvntm", (125, 20))
 
 # label and pin purposes
 LABEL = {"li1": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
@@ -168,6 +173,25 @@ _RULES = [
     Rule("capm.4", 0.14, "klayout", "capm enclosure of via3"),
     Rule("capm.5", 0.14, "klayout", "capm spacing to via3"),
     Rule("capm.11", 1.34, "magic", "met3 spacing to a capm that it does not enclose (the deck's capm.11 is 0.5)"),
+    # thick oxide
+    Rule("hvi.1", 0.6, "klayout", "hvi width"),
+    Rule("hvi.2a", 0.7, "klayout", "hvi spacing"),
+    Rule("hvi.5", 0.7, "magic", "hvi spacing to an n well outside it"),
+    Rule("hvpoly.13", 0.5, "klayout", "gate length inside hvi"),
+    Rule("hvdifftap.14", 0.29, "klayout", "diffusion width inside hvi"),
+    Rule("hvdifftap.15a", 0.3, "klayout", "diffusion spacing inside hvi"),
+    Rule("hvdifftap.15b", 0.37, "klayout", "n-diffusion spacing to p-tap inside hvi"),
+    Rule("hvdifftap.17", 0.33, "klayout", "thick-oxide n-well enclosure of p-diffusion"),
+    Rule("hvdifftap.19", 0.33, "klayout", "thick-oxide n-well enclosure of n-tap"),
+    Rule("hvdifftap.20", 0.43, "klayout", "thick-oxide n-well spacing to p-tap"),
+    Rule("hvdifftap.22", 0.18, "klayout", "hvi enclosure of diffusion and tap"),
+    Rule("hvdifftap.23", 0.18, "klayout", "hvi spacing to diffusion and tap outside it"),
+    Rule("hvdifftap.24", 0.43, "klayout", "thick-oxide n-diffusion spacing to n-well"),
+    Rule("hvnwell.8", 2.0, "klayout", "thick-oxide n-well spacing to any other n-well"),
+    Rule("diff/tap.20 + diff/tap.17,19", 0.76, "magic", "p-tap spacing to diffusion in a thick-oxide n-well"),
+    Rule("hvntm.1", 0.7, "klayout", "hvntm width"),
+    Rule("hvntm.2", 0.7, "klayout", "hvntm spacing"),
+    Rule("hvntm.3", 0.185, "klayout", "hvntm enclosure of thick-oxide n-diffusion"),
 ]
 
 RULES = {rule.name: rule for rule in _RULES}
@@ -194,6 +218,10 @@ def klayout_deck() -> Path:
     return pdk_root() / "libs.tech/klayout/drc/sky130A_mr.drc"
 
 
+def klayout_full_deck() -> Path:
+    return pdk_root() / "libs.tech/klayout/drc/sky130A.lydrc"
+
+
 def magic_tech() -> Path:
     return pdk_root() / "libs.tech/magic/sky130A.tech"
 
@@ -201,11 +229,16 @@ def magic_tech() -> Path:
 def kit_value(rule_name: str, source: str) -> float:
     """Read a rule's value (um, or um2 for areas) from the kit's deck or tech file."""
     if source == "klayout":
-        text = klayout_deck().read_text()
-        pattern = r'output\("' + re.escape(rule_name) + r'",\s*"[^"]*?:\s*([0-9.]+)\s*um'
-        found = re.search(pattern, text)
+        # the value ends the message, with or without its unit (hvnwell.8 has none)
+        pattern = r'output\("' + re.escape(rule_name) + r'",\s*"[^"]*?:\s*([0-9.]+)\s*(?:um|")'
+        found = re.search(pattern, klayout_deck().read_text())
+        # The manufacturing deck has no thick-oxide rules beyond hvi.1 and hvi.2a, so
+        # the others are read from the full deck, which a stripped kit may lack.
+        full = klayout_full_deck()
+        if not found and full.is_file():
+            found = re.search(pattern, full.read_text())
         if not found:
-            raise LookupError(f"rule {rule_name} has no value in {klayout_deck()}")
+            raise LookupError(f"rule {rule_name} has no value in {klayout_deck()} or {full}")
         return float(found.group(1))
     if source == "magic":
         lines = magic_tech().read_text().splitlines()

@@ -46,7 +46,7 @@ def read_spice(text: str) -> dict[str, Subckt]:
             params = dict(word.split("=", 1) for word in words if "=" in word)
             nodes = [word for word in words[1:] if "=" not in word]
             if params:
-                if len(nodes) != 5 or set(params) != {"w", "l", "m"}:
+                if len(nodes) != 5 or set(params) != {"w", "l", "mult", "m"} or params["mult"] != params["m"]:
                     raise ValueError(f"line {number}: device line {line!r}")
                 cells[current].devices.append(Device(*nodes[:4], nodes[4], float(params["w"]),
                                                      float(params["l"]), int(params["m"])))

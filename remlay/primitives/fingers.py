@@ -15,9 +15,15 @@ from remlay import tech
 from remlay.geometry import Box, Drawing, cut_positions, snap
 from remlay.route import via
 
+NFET = {"implant": tech.NSDM, "tap_implant": tech.PSDM, "well": None}
+PFET = {"implant": tech.PSDM, "tap_implant": tech.NSDM, "well": tech.NWELL}
+# Thick-oxide devices sit in hvi, and their nfet diffusion takes the n-tip implant as
+# in the kit's own devices. Magic ignores hvntm when it reads GDS, so only the masks see it.
 DEVICES = {
-    "nfet_01v8": {"implant": tech.NSDM, "tap_implant": tech.PSDM, "well": None},
-    "pfet_01v8": {"implant": tech.PSDM, "tap_implant": tech.NSDM, "well": tech.NWELL},
+    "nfet_01v8": {**NFET, "thick": False, "tip_implant": None},
+    "pfet_01v8": {**PFET, "thick": False, "tip_implant": None},
+    "nfet_g5v0d10v5": {**NFET, "thick": True, "tip_implant": tech.HVNTM},
+    "pfet_g5v0d10v5": {**PFET, "thick": True, "tip_implant": None},
 }
 
 CONTACT = tech.rule("licon.3")
@@ -39,6 +45,9 @@ NPC_ENCLOSURE = tech.rule("NPC")
 TAP_ENCLOSURE = tech.rule("licon.7")
 IMPLANT = tech.rule("psd.5a")
 WELL = tech.rule("diff/tap.8")
+THICK_WELL = max(tech.rule("hvdifftap.17"), tech.rule("hvdifftap.19"))
+THICK_OXIDE = tech.rule("hvdifftap.22")
+TIP_IMPLANT = tech.rule("hvntm.3")
 
 REGION = CONTACT + 2 * TO_GATE  # interior source/drain region
 END_REGION = CONTACT + TO_GATE + DIFF_SIDE
@@ -180,13 +189,21 @@ class FingerArray:
             diff = Box(0, bottom, regions[-1][1], bottom + row.width)
             diffusion.append(diff)
             self._row(drawing, info, row, regions, gates, diff, x0, x1, tracks)
+            if info["tip_implant"] is not None:
+                drawing.add(info["tip_implant"], diff.grow(TIP_IMPLANT))
             self._zone(drawing, row, regions, gates, widen, gate_nets, diff.y1, +1, x0, x1, tracks)
             y = self._tap(drawing, info, x0, x1, diff.y1 + zone, tracks)
 
-        # well and guard mark
+        # well, oxide and guard mark
         whole = Box(x0, 0, x1, y)
+        oxide = whole.grow(THICK_OXIDE)
         if info["well"] is not None:
-            drawing.add(info["well"], whole.grow(WELL))
+            well = whole.grow(THICK_WELL if info["thick"] else WELL)
+            drawing.add(info["well"], well)
+            # a thick-oxide n well must lie wholly inside hvi (hvnwell.9)
+            oxide = oxide.union(well)
+        if info["thick"]:
+            drawing.add(tech.HVI, oxide)
         if self.guard is not None:
             mark = Box(0, diffusion[0].y0, row_length, diffusion[-1].y1)
             drawing.add(tech.GUARD_MARKS[self.guard], mark)

@@ -71,6 +71,25 @@ def ring_p_around_nfet() -> Block:
     return ringed_mos("ring_p_around_nfet", "ring_p_nfet", "nfet_01v8", "p", "vss")
 
 
+def thick_nfet_in_p_ring() -> Block:
+    nfet = Mos("thick_nfet", "nfet_g5v0d10v5", 5.0, 0.5, 4, rows=2, body="vss", guard="p")
+    block = Block("mos_nfet_g5", ["d", "g", "s", "vss"])
+    block.row([("m1", nfet, ["d", "g", "s", "vss"])])
+    block.guard("p", False, "vss")
+    block.straps()
+    return block
+
+
+def thick_pfet_in_p_ring() -> Block:
+    """The body is the n well on vdd3; a p ring is the only ring a thick pfet takes."""
+    pfet = Mos("thick_pfet", "pfet_g5v0d10v5", 5.0, 0.5, 4, rows=2, body="vdd3", guard="p")
+    block = Block("mos_pfet_g5", ["d", "g", "s", "vdd3", "vss"])
+    block.row([("m1", pfet, ["d", "g", "s", "vdd3"])])
+    block.guard("p", False, "vss")
+    block.straps()
+    return block
+
+
 def cascode_internal_net() -> Block:
     lower = Mos("cascode_lower", "nfet_01v8", 6.0, 0.5, 4, drain="d", gate="g", source="s", body="b")
     upper = Mos("cascode_upper", "nfet_01v8", 6.0, 0.15, 4, drain="d", gate="g", source="s", body="b")
@@ -146,6 +165,8 @@ CELLS = {
     "mirror": matched_mirror,
     "mos_nfet": plain_nfet,
     "mos_pfet": plain_pfet,
+    "mos_nfet_g5": thick_nfet_in_p_ring,
+    "mos_pfet_g5": thick_pfet_in_p_ring,
     "guard_ring": lone_ring,
     "res_ratio": resistor_pair,
     "cap_ratio": capacitor_pair,
