@@ -1,0 +1,209 @@
+"""The A0 sizing study: its ENI conversion, its choice of size and its reading of ngspice output."""
+
+import importlib.util
+import math
+import re
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+STUDY = ROOT / "doc" / "studies" / "a0_sizing.py"
+spec = importlib.util.spec_from_file_location("a0_sizing", STUDY)
+a0_sizing = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(a0_sizing)
+
+Size, Case, Candidate = a0_sizing.Size, a0_sizing.Case, a0_sizing.Candidate
+
+
+# ENI conversion
+
+def hand_eni_na(en, capacitance, rf1, tau, rise, fall):
+    """White noise with the detector pole on tau, where the transfer is s tau / (1 + s tau)^4.
+
+    The noise power is en^2 / (64 tau) (1/Rf1^2 + (C/tau)^2), from the integrals of x^2 and x^4 over
+    (1 + x^2)^4, which are pi/32 each. The ramp response is tau (1 - exp(-x) (1 + x + x^2/2 + x^3/6)),
+    and the triangle is three ramps.
+    """
+    rms = en / (8 * math.sqrt(tau)) * math.sqrt(1 / rf1 ** 2 + (capacitance / tau) ** 2)
+
+    def ramp(times):
+        x = np.clip(times / tau, 0, None)
+        return tau * (1 - np.exp(-x) * (1 + x + x ** 2 / 2 + x ** 3 / 6))
+
+    times = np.linspace(0, 20 * tau, 400001)
+    response = ramp(times) / rise - (1 / rise + 1 / fall) * ramp(times - rise) + ramp(times - rise - fall) / fall
+    return 1e9 * rms / response.max()
+
+
+@pytest.mark.parametrize("detector, rf1", [(330e-12, 500.0), (1e-15, 500.0), (330e-12, 1e12)])
+def test_white_noise_eni_matches_the_hand_calculation(detector, rf1):
+    cin, tau = 20e-12, 15.3e-9
+    frequency = np.logspace(4, 9, 201)
+    density = np.full(frequency.size, 1e-9)
+    rin = tau / (detector + cin)
+    eni = a0_sizing.eni_na(frequency, density, cin, detector=detector, rin=rin, rf1=rf1, tau=tau)
+    assert eni == pytest.approx(hand_eni_na(1e-9, detector + cin, rf1, tau, 1e-9, 450e-9), rel=1e-4)
+
+
+def test_eni_scales_with_the_density_and_grows_with_cin():
+    frequency = np.logspace(4, 9, 201)
+    one = a0_sizing.eni_na(frequency, np.full(201, 1e-9), 10e-12)
+    assert a0_sizing.eni_na(frequency, np.full(201, 2e-9), 10e-12) == pytest.approx(2 * one, rel=1e-9)
+    assert a0_sizing.eni_na(frequency, np.full(201, 1e-9), 30e-12) > one
+
+
+def test_spectrum_short_of_the_band_is_refused():
+    frequency = np.logspace(5, 9, 161)
+    with pytest.raises(ValueError, match="cover"):
+        a0_sizing.eni_na(frequency, np.full(frequency.size, 1e-9), 10e-12)
+
+
+# choice
+
+def candidate(width=9000.0, current=4.0, length=0.15, eni=65.0, tail=0.2, pfet=0.5, nfet=0.5):
+    return Candidate(Size(width, current, length), eni, tail, pfet, nfet)
+
+
+@pytest.mark.parametrize("changes, holds", [
+    ({"tail": 0.1499}, False), ({"tail": 0.15}, True),
+    ({"eni": 70.01}, False), ({"eni": 70.0}, True),
+    ({"current": 5.0}, False), ({"current": 4.0}, True),
+    ({"pfet": -0.001}, False), ({"nfet": -0.001}, False)])
+def test_limits(changes, holds):
+    chosen = a0_sizing.choose([candidate(**changes)])
+    assert (chosen is not None) == holds
+
+
+@pytest.mark.parametrize("better, worse", [
+    (candidate(width=6000, eni=69.0), candidate(width=9000, eni=60.0)),
+    (candidate(current=3.0, eni=69.0), candidate(current=4.0, eni=60.0)),
+    (candidate(length=0.2, eni=66.0), candidate(length=0.15, eni=67.0))])
+def test_best_size_in_either_order(better, worse):
+    assert a0_sizing.choose([better, worse]) == better
+    assert a0_sizing.choose([worse, better]) == better
+
+
+def test_a_narrower_size_that_misses_is_passed_over_in_either_order():
+    missing, holding = candidate(width=6000, eni=73.1), candidate(width=9000, eni=69.4)
+    assert a0_sizing.choose([missing, holding]) == holding
+    assert a0_sizing.choose([holding, missing]) == holding
+    assert a0_sizing.choose([missing]) is None
+    assert a0_sizing.choose([]) is None
+
+
+def test_channel_total_adds_the_other_lines_in_quadrature():
+    others = math.sqrt(27 ** 2 + 35 ** 2 + 12 ** 2 + 5 ** 2 + 5 ** 2)
+    assert a0_sizing.channel_na(0.0) == pytest.approx(others)
+    assert a0_sizing.channel_na(70.0) == pytest.approx(math.hypot(1.03 * 70, others))
+
+
+# instances
+
+def test_instance_count_matches_the_drawn_array():
+    text = (ROOT / "views" / "spice" / "pa_input_array.spice").read_text()
+    drawn = sum(int(found) for found in re.findall(r"(?m)^X\S+ .* m=(\d+)$", text))
+    assert drawn == 1144
+    assert a0_sizing.instances(160, 150)["total"] == drawn
+
+
+@pytest.mark.parametrize("width, fingers", [(3000, 152), (9000, 456), (12000, 600), (2980, 152)])
+def test_drawn_fingers_stay_at_most_20_um(width, fingers):
+    assert a0_sizing.drawn_fingers(width) == fingers
+    assert width / fingers <= a0_sizing.FINGER_MAX_UM
+
+
+# decks and their output
+
+def test_deck_keeps_the_project_rules():
+    corner = a0_sizing.locked_corners()["tt"]
+    text = a0_sizing.deck_text(corner, [Case(Size(3000, 2.5, 0.15), 1.0)], noise=True)
+    assert text.splitlines()[0].startswith("A0 sizing") and "generated by" in text.splitlines()[0]
+    assert "set num_threads=1" in text
+    assert not re.search(r"(?mi)^\.param\b.*\bnf\s*=", text)
+    assert all("sky130_fd_pr__" in line for line in text.splitlines() if re.search(r"\bm=", line))
+
+
+def test_corners_come_from_the_locked_limits():
+    corners = a0_sizing.locked_corners()
+    tt, hot = corners["tt"], corners["ss_hot"]
+    assert (tt.process, tt.temp, tt.vdd) == ("tt", 27, 1.8) and tt.bias == pytest.approx(1.0)
+    assert (hot.process, hot.temp, hot.vdd) == ("ss", 85, 1.71) and hot.bias == pytest.approx(0.9)
+
+
+@pytest.fixture(scope="module")
+def nominal(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("tt")
+    cases = [Case(Size(3000, 2.5, 0.15), 1.0)]
+    points, seconds = a0_sizing.run(a0_sizing.locked_corners()["tt"], cases, folder)
+    return folder, cases, points, seconds
+
+
+def test_one_inverter_agrees_with_the_kit_notes(nominal):
+    _, _, (point,), seconds = nominal
+    assert seconds > 0
+    # one inverter of two 3000 um devices at 2.5 mA, tt: 1.10, 0.76 and 0.59 nV/rtHz
+    for hertz, noted in ((1e6, 1.10), (3e6, 0.76), (10e6, 0.59)):
+        assert point.pair_nv(hertz) / math.sqrt(2) == pytest.approx(noted, rel=0.08)
+    assert 1.0 < point.vcm_v < 1.2 and 0.3 < point.tail_v < 0.6
+    assert 4 < point.cin_pf < 9
+
+
+def spoiled(nominal, tmp_path):
+    folder, cases, _, _ = nominal
+    copy = tmp_path / "copy"
+    shutil.copytree(folder, copy)
+    return copy, cases
+
+
+def test_missing_spectrum_fails(nominal, tmp_path):
+    folder, cases = spoiled(nominal, tmp_path)
+    (folder / "noise_0.txt").unlink()
+    with pytest.raises(RuntimeError, match="not written"):
+        a0_sizing.read(folder, cases, noise=True)
+
+
+@pytest.mark.parametrize("spoil", [
+    lambda lines: lines[:-1],
+    lambda lines: lines[:50] + [" 1.0e+06  garbage "] + lines[51:],
+    lambda lines: lines[:50] + [" 1.0e+06  nan "] + lines[51:],
+    lambda lines: lines[:50] + [" 1.0e+06  -1.0e-09 "] + lines[51:],
+    lambda lines: lines[:50] + [" 1.0e+06  1.0e-09  1.0 "] + lines[51:],
+    lambda lines: lines[1:] + lines[:1],
+    lambda lines: []])
+def test_garbled_spectrum_fails(nominal, tmp_path, spoil):
+    folder, cases = spoiled(nominal, tmp_path)
+    path = folder / "noise_0.txt"
+    path.write_text("\n".join(spoil(path.read_text().splitlines())) + "\n")
+    with pytest.raises(RuntimeError):
+        a0_sizing.read(folder, cases, noise=True)
+
+
+@pytest.mark.parametrize("pattern, replacement", [
+    (r"(?m)^point 0 .*\n", ""),
+    (r"(?m)^cin 0 .*\n", ""),
+    (r"(?m)^(point 0 \S+ \S+) \S+", r"\1 0.00251"),
+    (r"(?m)^(point 0 \S+) \S+", r"\1 \$&tail"),
+    (r"(?m)^(point 0 .*)$", r"\1\n\1")])
+def test_missing_or_garbled_log_fails(nominal, tmp_path, pattern, replacement):
+    folder, cases = spoiled(nominal, tmp_path)
+    log = folder / "run.log"
+    text, count = re.subn(pattern, replacement, log.read_text())
+    assert count == 1
+    log.write_text(text)
+    with pytest.raises(RuntimeError):
+        a0_sizing.read(folder, cases, noise=True)
+
+
+def test_unknown_process_fails(tmp_path):
+    corner = a0_sizing.Corner("nokit", "nokit", 27.0, 1.8, 10e-6)
+    with pytest.raises(RuntimeError):
+        a0_sizing.run(corner, [Case(Size(3000, 2.5, 0.15), 1.0)], tmp_path, noise=False)
+
+
+def test_without_the_kit_the_study_cannot_run(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(RuntimeError, match="PDK_ROOT"):
+        a0_sizing.deck_text(a0_sizing.locked_corners()["tt"], [Case(Size(3000, 2.5, 0.15), 1.0)], noise=False)
