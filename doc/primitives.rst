@@ -112,7 +112,8 @@ A net given twice (such as body tied to source) appears once.
      - cell, subcircuit and macro name
    * - ``device``
      -
-     - ``"nfet_01v8"``, ``"pfet_01v8"``, ``"nfet_g5v0d10v5"``, ``"pfet_g5v0d10v5"``
+     - ``"nfet_01v8"``, ``"pfet_01v8"``, ``"nfet_01v8_lvt"``, ``"pfet_01v8_lvt"``,
+       ``"nfet_g5v0d10v5"``, ``"pfet_g5v0d10v5"``
      - required
      - kit device
    * - ``finger_width_um``
@@ -122,7 +123,8 @@ A net given twice (such as body tied to source) appears once.
      - width of each finger
    * - ``length_um``
      - um
-     - 0.15 to 20.0 (0.5 to 20.0 for the g5v0d10v5 devices)
+     - 0.15 to 20.0 (0.35 to 20.0 for ``pfet_01v8_lvt``, 0.5 to 20.0 for the
+       g5v0d10v5 devices)
      - required
      - gate length
    * - ``fingers``
@@ -180,6 +182,67 @@ primitives.
     XM0 d g s b sky130_fd_pr__nfet_01v8 w=2 l=0.5 mult=4 m=4
     Xdummy1 s b s b sky130_fd_pr__nfet_01v8 w=2 l=0.5 mult=2 m=2
     .ends mos_example
+
+Low-threshold devices
+~~~~~~~~~~~~~~~~~~~~~
+
+``nfet_01v8_lvt`` and ``pfet_01v8_lvt`` are the kit's 1.8 V devices with a
+low threshold. The shaper OTA uses the pfet for its input and common-mode
+pairs, because a regular pfet pair does not fit at an input common mode of
+about 0.9 V. The fingers, contacts, tracks and stripes are those of the
+regular devices, and the netlist names ``sky130_fd_pr__nfet_01v8_lvt`` or
+``sky130_fd_pr__pfet_01v8_lvt``. The layout adds one layer. Every row's
+diffusion, dummy rows included, is covered by the low-threshold implant
+``lvtn`` (GDS 125/44), 0.18 um beyond it on every side. The gates end at the
+diffusion edge, so ``lvtn`` encloses them by exactly the kit's minimum there,
+and the taps stay outside it. Magic reads a gate under ``lvtn`` as a
+low-threshold device and extracts it under the kit's name.
+
+The pfet's shortest gate is 0.35 um, where the kit's model bins for
+``pfet_01v8_lvt`` also begin, and a shorter one is refused with the rule name
+(``Mos.length_um = 0.3: must be at least 0.35 um for pfet_01v8_lvt (kit rule
+poly.1b)``). The nfet's bins begin at 0.15 um, so it keeps the regular range.
+``DifferentialPair`` and ``CurrentMirror`` take both devices with the same
+limits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 68
+
+   * - Kit rule
+     - Value
+     - How it is met
+   * - lvtn.4b
+     - 0.18 um
+     - ``lvtn`` beyond each row's diffusion, so beyond the gate ends
+   * - poly.1b
+     - 0.35 um
+     - shortest ``length_um`` of ``pfet_01v8_lvt`` (Magic's rule)
+   * - lvtn.1a, lvtn.2
+     - 0.38 um
+     - ``lvtn`` width and spacing, met by rows at least 1 um wide and the
+       gate zones and tap between rows
+   * - lvtn.13
+     - 0.265 um2
+     - ``lvtn`` area, met by the same rows
+   * - lvtn.3a
+     - 0.18 um
+     - ``lvtn`` to a gate outside it; every gate of the cell is under
+       ``lvtn``, and the 2 um gap of ``Block.row`` keeps other cells' gates away
+   * - lvtn.3b
+     - 0.415 um
+     - low-threshold gate to a regular gate across shared diffusion (Magic's
+       form, ``lvtn`` included), which a cell never has
+   * - lvtn.9
+     - 0.38 um
+     - ``lvtn`` to ``hvtp``, which no primitive draws
+
+The KLayout deck checks lvtn.3b at 0.235 um from ``lvtn`` but prints 0.18 um
+in its message, so ``remlay/tech.py`` takes the rule from Magic's tech file.
+The sign-off library holds ``mos_nfet_lvt`` (four 4.0/0.15 um fingers on two
+rows in a p ring), ``mos_pfet_lvt`` (the same at 0.35 um in an n ring) and
+``pair_pfet_lvt``, a pfet pair of eight 4.0/0.5 um fingers a side with its
+dummy rows, as the OTA draws its pairs.
 
 Thick-oxide devices
 ~~~~~~~~~~~~~~~~~~~
@@ -285,7 +348,7 @@ subcircuit ports are drain_a, gate_a, drain_b, gate_b, source and body.
      - cell, subcircuit and macro name
    * - ``device``
      -
-     - ``"nfet_01v8"``, ``"pfet_01v8"``
+     - any device of ``Mos``
      - required
      - kit device
    * - ``finger_width_um``
@@ -295,7 +358,8 @@ subcircuit ports are drain_a, gate_a, drain_b, gate_b, source and body.
      - width of each finger in the main rows
    * - ``length_um``
      - um
-     - 0.15 to 20.0
+     - 0.15 to 20.0 (0.35 to 20.0 for ``pfet_01v8_lvt``, 0.5 to 20.0 for the
+       g5v0d10v5 devices)
      - required
      - gate length
    * - ``fingers``
@@ -397,7 +461,7 @@ order, source and body.
      - cell, subcircuit and macro name
    * - ``device``
      -
-     - ``"nfet_01v8"``, ``"pfet_01v8"``
+     - any device of ``Mos``
      - required
      - kit device
    * - ``finger_width_um``
@@ -407,7 +471,8 @@ order, source and body.
      - width of each finger
    * - ``length_um``
      - um
-     - 0.15 to 20.0
+     - 0.15 to 20.0 (0.35 to 20.0 for ``pfet_01v8_lvt``, 0.5 to 20.0 for the
+       g5v0d10v5 devices)
      - required
      - gate length
    * - ``ratios``

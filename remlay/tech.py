@@ -2,8 +2,8 @@
 
 Every rule carries its name in the kit's KLayout manufacturing deck
 (klayout/drc/sky130A_mr.drc), in the kit's full KLayout deck (klayout/drc/sky130A.lydrc)
-where the manufacturing deck lacks it (the thick-oxide rules), or else in Magic's tech
-file (magic/sky130A.tech).
+where the manufacturing deck lacks it (the thick-oxide and most lvtn rules), or else in
+Magic's tech file (magic/sky130A.tech).
 The NPC margin around poly contacts has no rule name; it is the grow that Magic
 applies when it writes NPC. `kit_value` reads a rule back from those files, and the
 tests compare the two.
@@ -50,6 +50,8 @@ RPM = Layer("rpm", (86, 20))
 # thick-oxide (5 V) devices: gate oxide marker and the n-tip implant of their nfets
 HVI = Layer("hvi", (75, 20))
 HVNTM = Layer("hvntm", (125, 20))
+# low-threshold implant of the 01v8_lvt devices
+LVTN = Layer("lvtn", (125, 44))
 
 # label and pin purposes
 LABEL = {"li1": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
@@ -192,6 +194,17 @@ _RULES = [
     Rule("hvntm.1", 0.7, "klayout", "hvntm width"),
     Rule("hvntm.2", 0.7, "klayout", "hvntm spacing"),
     Rule("hvntm.3", 0.185, "klayout", "hvntm enclosure of thick-oxide n-diffusion"),
+    # low threshold
+    Rule("lvtn.1a", 0.38, "klayout", "lvtn width"),
+    Rule("lvtn.2", 0.38, "klayout", "lvtn spacing"),
+    Rule("lvtn.3a", 0.18, "klayout", "lvtn spacing to a gate outside it"),
+    # The KLayout deck checks lvtn.3b at 0.235 um but prints 0.18, so we take Magic's
+    # form of it, which also holds the lvtn's own 0.18 um around the lvt gate.
+    Rule("lvtn.3b", 0.415, "magic", "lvt gate spacing to a non-lvt gate across a shared diffusion"),
+    Rule("lvtn.4b", 0.18, "klayout", "lvtn enclosure of gate"),
+    Rule("lvtn.9", 0.38, "klayout", "lvtn spacing to hvtp"),
+    Rule("lvtn.13", 0.265, "klayout", "lvtn area (um2)"),
+    Rule("poly.1b", 0.35, "magic", "gate length of a pfet_01v8_lvt"),
 ]
 
 RULES = {rule.name: rule for rule in _RULES}

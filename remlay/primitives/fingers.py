@@ -17,13 +17,16 @@ from remlay.route import via
 
 NFET = {"implant": tech.NSDM, "tap_implant": tech.PSDM, "well": None}
 PFET = {"implant": tech.PSDM, "tap_implant": tech.NSDM, "well": tech.NWELL}
+THIN = {"thick": False, "tip_implant": None}
 # Thick-oxide devices sit in hvi, and their nfet diffusion takes the n-tip implant as
 # in the kit's own devices. Magic ignores hvntm when it reads GDS, so only the masks see it.
 DEVICES = {
-    "nfet_01v8": {**NFET, "thick": False, "tip_implant": None},
-    "pfet_01v8": {**PFET, "thick": False, "tip_implant": None},
-    "nfet_g5v0d10v5": {**NFET, "thick": True, "tip_implant": tech.HVNTM},
-    "pfet_g5v0d10v5": {**PFET, "thick": True, "tip_implant": None},
+    "nfet_01v8": {**NFET, **THIN, "threshold_implant": None},
+    "pfet_01v8": {**PFET, **THIN, "threshold_implant": None},
+    "nfet_01v8_lvt": {**NFET, **THIN, "threshold_implant": tech.LVTN},
+    "pfet_01v8_lvt": {**PFET, **THIN, "threshold_implant": tech.LVTN},
+    "nfet_g5v0d10v5": {**NFET, "thick": True, "tip_implant": tech.HVNTM, "threshold_implant": None},
+    "pfet_g5v0d10v5": {**PFET, "thick": True, "tip_implant": None, "threshold_implant": None},
 }
 
 CONTACT = tech.rule("licon.3")
@@ -48,6 +51,7 @@ WELL = tech.rule("diff/tap.8")
 THICK_WELL = max(tech.rule("hvdifftap.17"), tech.rule("hvdifftap.19"))
 THICK_OXIDE = tech.rule("hvdifftap.22")
 TIP_IMPLANT = tech.rule("hvntm.3")
+THRESHOLD_IMPLANT = tech.rule("lvtn.4b")
 
 REGION = CONTACT + 2 * TO_GATE  # interior source/drain region
 END_REGION = CONTACT + TO_GATE + DIFF_SIDE
@@ -191,6 +195,9 @@ class FingerArray:
             self._row(drawing, info, row, regions, gates, diff, x0, x1, tracks)
             if info["tip_implant"] is not None:
                 drawing.add(info["tip_implant"], diff.grow(TIP_IMPLANT))
+            # gates end at the diffusion edge, so lvtn meets lvtn.4b exactly there
+            if info["threshold_implant"] is not None:
+                drawing.add(info["threshold_implant"], diff.grow(THRESHOLD_IMPLANT))
             self._zone(drawing, row, regions, gates, widen, gate_nets, diff.y1, +1, x0, x1, tracks)
             y = self._tap(drawing, info, x0, x1, diff.y1 + zone, tracks)
 

@@ -9,13 +9,13 @@ from remlay.primitives.base import (Primitive, Views, is_number, need_choice, ne
 from remlay.primitives.fingers import DEVICES, Device, FingerArray, Gate, Row, narrowest_finger
 
 FINGER_WIDTH = (1.0, 24.0)  # upper end keeps every diffusion within 15 um of a tap (LU.2, LU.3)
-THICK_LENGTH = tech.RULES["hvpoly.13"].value_um
-LENGTH = {
-    "nfet_01v8": (0.15, 20.0),
-    "pfet_01v8": (0.15, 20.0),
-    "nfet_g5v0d10v5": (THICK_LENGTH, 20.0),
-    "pfet_g5v0d10v5": (THICK_LENGTH, 20.0),
+# kit rule on the shortest gate, where it is not poly.1a
+SHORTEST_GATE_RULE = {
+    "pfet_01v8_lvt": "poly.1b",
+    "nfet_g5v0d10v5": "hvpoly.13",
+    "pfet_g5v0d10v5": "hvpoly.13",
 }
+LENGTH = {device: (tech.RULES[SHORTEST_GATE_RULE.get(device, "poly.1a")].value_um, 20.0) for device in DEVICES}
 GUARDS = (None, "p", "n")
 
 
@@ -23,9 +23,10 @@ def check_common(owner, self):
     need_choice(owner, "device", self.device, tuple(DEVICES))
     need_number(owner, "finger_width_um", self.finger_width_um, *FINGER_WIDTH, step=0.005)
     shortest, longest = LENGTH[self.device]
-    if DEVICES[self.device]["thick"] and is_number(self.length_um) and self.length_um < shortest:
+    if self.device in SHORTEST_GATE_RULE and is_number(self.length_um) and self.length_um < shortest:
         raise ValueError(f"{owner}.length_um = {self.length_um!r}: must be at least {shortest:g} um "
-                         f"for {self.device} (kit rule hvpoly.13); allowed range is {shortest} to {longest}")
+                         f"for {self.device} (kit rule {SHORTEST_GATE_RULE[self.device]}); "
+                         f"allowed range is {shortest} to {longest}")
     need_number(owner, "length_um", self.length_um, shortest, longest, step=0.005)
     need_int(owner, "dummies", self.dummies, 0, 4)
     need_choice(owner, "guard", self.guard, GUARDS)
@@ -89,11 +90,13 @@ class Mos(Primitive):
     """One multi-finger transistor, its fingers split evenly over `rows`.
 
     name: cell and subcircuit name, a SPICE name.
-    device: "nfet_01v8" or "pfet_01v8" (1.8 V, thin oxide), or "nfet_g5v0d10v5" or
+    device: "nfet_01v8" or "pfet_01v8" (1.8 V, thin oxide), "nfet_01v8_lvt" or
+        "pfet_01v8_lvt" (1.8 V, low threshold, under lvtn), or "nfet_g5v0d10v5" or
         "pfet_g5v0d10v5" (5 V, thick oxide, drawn inside hvi).
     finger_width_um: width of one finger, 1.1 to 24.0 um on a 5 nm step.
-    length_um: gate length on a 5 nm step, 0.15 to 20.0 um for nfet_01v8 and pfet_01v8,
-        0.5 to 20.0 um for nfet_g5v0d10v5 and pfet_g5v0d10v5.
+    length_um: gate length on a 5 nm step, 0.15 to 20.0 um for nfet_01v8, pfet_01v8 and
+        nfet_01v8_lvt, 0.35 to 20.0 um for pfet_01v8_lvt, 0.5 to 20.0 um for
+        nfet_g5v0d10v5 and pfet_g5v0d10v5.
     fingers: total fingers of the transistor (1 to 2000), so the drawn width is
         fingers x finger_width_um; dummies are not counted.
     rows: rows of fingers, 1 to 64; fingers must be a multiple of rows.
@@ -162,10 +165,10 @@ class DifferentialPair(Primitive):
     row ends in dummy fingers and a dummy row lies above and below the array.
 
     name: cell and subcircuit name, a SPICE name.
-    device: "nfet_01v8", "pfet_01v8", "nfet_g5v0d10v5" or "pfet_g5v0d10v5", as in Mos.
+    device: any device that Mos takes.
     finger_width_um: width of one finger, 1.8 to 24.0 um on a 5 nm step.
-    length_um: gate length on a 5 nm step, 0.15 to 20.0 um (0.5 to 20.0 um for the
-        two g5v0d10v5 devices).
+    length_um: gate length on a 5 nm step, 0.15 to 20.0 um (0.35 to 20.0 um for
+        pfet_01v8_lvt, 0.5 to 20.0 um for the two g5v0d10v5 devices).
     fingers: fingers of each side (2 to 2000), a multiple of 2 x rows, so each
         side is fingers x finger_width_um wide.
     rows: rows of fingers, 1 to 64.
@@ -259,11 +262,11 @@ class CurrentMirror(Primitive):
     """A diode-connected reference and outputs in integer ratios, interleaved along one row.
 
     name: cell and subcircuit name, a SPICE name.
-    device: "nfet_01v8", "pfet_01v8", "nfet_g5v0d10v5" or "pfet_g5v0d10v5", as in Mos.
+    device: any device that Mos takes.
     finger_width_um: width of one finger on a 5 nm step, up to 24.0 um and at least
         0.7 um per output plus 1.1 um (1.8 um for one output).
-    length_um: gate length on a 5 nm step, 0.15 to 20.0 um (0.5 to 20.0 um for the
-        two g5v0d10v5 devices).
+    length_um: gate length on a 5 nm step, 0.15 to 20.0 um (0.35 to 20.0 um for
+        pfet_01v8_lvt, 0.5 to 20.0 um for the two g5v0d10v5 devices).
     ratios: units of two fingers for each device, reference first, each 1 to
         500; any sequence of whole numbers. (1, 4) draws a two-finger reference
         and an eight-finger output, so the output carries four times the reference.

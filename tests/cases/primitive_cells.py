@@ -90,6 +90,30 @@ def thick_pfet_in_p_ring() -> Block:
     return block
 
 
+def low_threshold_nfet_in_p_ring() -> Block:
+    nfet = Mos("lvt_nfet", "nfet_01v8_lvt", 4.0, 0.15, 4, rows=2, body="vss", guard="p")
+    block = Block("mos_nfet_lvt", ["d", "g", "s", "vss"])
+    block.row([("m1", nfet, ["d", "g", "s", "vss"])])
+    block.guard("p", False, "vss")
+    block.straps()
+    return block
+
+
+def low_threshold_pfet_in_n_ring() -> Block:
+    """At the shortest gate the kit allows for this device (poly.1b)."""
+    pfet = Mos("lvt_pfet", "pfet_01v8_lvt", 4.0, 0.35, 4, rows=2, body="vdd", guard="n")
+    block = Block("mos_pfet_lvt", ["d", "g", "s", "vdd"])
+    block.row([("m1", pfet, ["d", "g", "s", "vdd"])])
+    block.guard("n", False, "vdd")
+    block.straps()
+    return block
+
+
+def low_threshold_pfet_pair() -> DifferentialPair:
+    """As the shaper OTA's input pairs draw it, dummy rows as wide as the main rows."""
+    return DifferentialPair("pair_pfet_lvt", "pfet_01v8_lvt", 4.0, 0.5, 8, body="vdd", dummy_row_width_um=4.0)
+
+
 def cascode_internal_net() -> Block:
     lower = Mos("cascode_lower", "nfet_01v8", 6.0, 0.5, 4, drain="d", gate="g", source="s", body="b")
     upper = Mos("cascode_upper", "nfet_01v8", 6.0, 0.15, 4, drain="d", gate="g", source="s", body="b")
@@ -167,6 +191,9 @@ CELLS = {
     "mos_pfet": plain_pfet,
     "mos_nfet_g5": thick_nfet_in_p_ring,
     "mos_pfet_g5": thick_pfet_in_p_ring,
+    "mos_nfet_lvt": low_threshold_nfet_in_p_ring,
+    "mos_pfet_lvt": low_threshold_pfet_in_n_ring,
+    "pair_pfet_lvt": low_threshold_pfet_pair,
     "guard_ring": lone_ring,
     "res_ratio": resistor_pair,
     "cap_ratio": capacitor_pair,

@@ -8,7 +8,7 @@ so the netlist and the layout cannot disagree on a size.
 
 | Primitive | Draws |
 |---|---|
-| `Mos` | a multi-finger `nfet_01v8` or `pfet_01v8`, fingers split over rows, with end dummies |
+| `Mos` | a multi-finger `nfet_01v8` or `pfet_01v8`, their low-threshold (`_lvt`) and thick-oxide (`nfet_g5v0d10v5`, `pfet_g5v0d10v5`) kinds, fingers split over rows, with end dummies |
 | `DifferentialPair` | two transistors with a common source, 2-D common centroid (ABBA/BAAB) or interdigitated, with dummy fingers and dummy rows |
 | `CurrentMirror` | a diode-connected reference and outputs in integer ratios, interleaved, with dummies |
 | `GuardRing` | a closed, contacted p-tap ring, or an n-tap ring in a ring of n well, single or double |
