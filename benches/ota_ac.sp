@@ -14,7 +14,7 @@ Vsource source 0 {vdd/2}
 
 * without load
 Iref_unloaded iref_unloaded 0 {iref}
-Xota_unloaded unloaded_in_p unloaded_in_n unloaded_out_p unloaded_out_n iref_unloaded vdd vss cm_xota_unloaded cm_xota_unloaded shaper_ota
+Xota_unloaded unloaded_in_p unloaded_in_n unloaded_out_p unloaded_out_n unloaded_fb_p unloaded_fb_n iref_unloaded vdd vss shaper_ota
 R3p_unloaded source unloaded_in_p {r3}
 R3n_unloaded source unloaded_in_n {r3}
 Vprobe_unloaded_p unloaded_fb_p unloaded_out_p dc 0 ac 0
@@ -28,7 +28,7 @@ C4n_unloaded unloaded_fb_n unloaded_in_p {c4}
 
 * with load
 Iref_loaded iref_loaded 0 {iref}
-Xota_loaded loaded_in_p loaded_in_n loaded_out_p loaded_out_n iref_loaded vdd vss cm_xota_loaded cm_xota_loaded shaper_ota
+Xota_loaded loaded_in_p loaded_in_n loaded_out_p loaded_out_n loaded_fb_p loaded_fb_n iref_loaded vdd vss shaper_ota
 R3p_loaded source loaded_in_p {r3}
 R3n_loaded source loaded_in_n {r3}
 Vprobe_loaded_p loaded_fb_p loaded_out_p dc 0 ac 0

@@ -14,9 +14,7 @@ Vsource source 0 {vdd/2}
 
 * without load
 Iref_unloaded iref_unloaded 0 {iref}
-Xota_unloaded unloaded_in_p unloaded_in_n unloaded_out_p unloaded_out_n iref_unloaded vdd vss unloaded_cms unloaded_cmi shaper_ota
-Vcmprobe_unloaded unloaded_cmi unloaded_cms dc 0 ac 0
-Icmprobe_unloaded 0 unloaded_cmi dc 0 ac 0
+Xota_unloaded unloaded_in_p unloaded_in_n unloaded_out_p unloaded_out_n unloaded_fb_p unloaded_fb_n iref_unloaded vdd vss shaper_ota
 R3p_unloaded source unloaded_in_p {r3}
 R3n_unloaded source unloaded_in_n {r3}
 Vprobe_unloaded_p unloaded_fb_p unloaded_out_p dc 0 ac 0
@@ -30,9 +28,7 @@ C4n_unloaded unloaded_fb_n unloaded_in_p {c4}
 
 * with load
 Iref_loaded iref_loaded 0 {iref}
-Xota_loaded loaded_in_p loaded_in_n loaded_out_p loaded_out_n iref_loaded vdd vss loaded_cms loaded_cmi shaper_ota
-Vcmprobe_loaded loaded_cmi loaded_cms dc 0 ac 0
-Icmprobe_loaded 0 loaded_cmi dc 0 ac 0
+Xota_loaded loaded_in_p loaded_in_n loaded_out_p loaded_out_n loaded_fb_p loaded_fb_n iref_loaded vdd vss shaper_ota
 R3p_loaded source loaded_in_p {r3}
 R3n_loaded source loaded_in_n {r3}
 Vprobe_loaded_p loaded_fb_p loaded_out_p dc 0 ac 0
@@ -48,46 +44,37 @@ Xseries_n loaded_fb_n hg_n vss sky130_fd_pr__res_high_po_5p73 l=2.25
 Xpads hg_p hg_n vss hg_load
 
 .control
-* Tian's probe: a series voltage and then a shunt current. The differential
-* loop is opened at both outputs with opposite signs. The common-mode loop
-* closes inside the cell through its sense pins, so it is opened between
-* cm_sense and cm_in, where the shaper joins them.
+* Tian's probe: a series voltage and then a shunt current at each output,
+* with opposite signs for the differential loop and equal signs for the
+* common-mode loop. The sense pins are on the far side of the probes, so the
+* common-mode run opens the sensing loop and the path through the inputs
+* together.
 set sweep = "dec 100 1 10g"
 foreach sign -1 1
   if $sign < 0
     set mode = dm
-    foreach copy unloaded loaded
-      alter vprobe_{$copy}_p acmag = 1
-      alter vprobe_{$copy}_n acmag = -1
-    end
   else
     set mode = cm
-    foreach copy unloaded loaded
-      alter vcmprobe_{$copy} acmag = 1
-    end
+  end
+  foreach copy unloaded loaded
+    alter vprobe_{$copy}_p acmag = 1
+    alter vprobe_{$copy}_n acmag = $sign
   end
   ac $sweep
   set voltage = $curplot
   foreach copy unloaded loaded
     alter vprobe_{$copy}_p acmag = 0
     alter vprobe_{$copy}_n acmag = 0
-    alter vcmprobe_{$copy} acmag = 0
-    if $sign < 0
-      alter iprobe_{$copy}_p acmag = 1
-      alter iprobe_{$copy}_n acmag = -1
-    else
-      alter icmprobe_{$copy} acmag = 1
-    end
+    alter iprobe_{$copy}_p acmag = 1
+    alter iprobe_{$copy}_n acmag = $sign
   end
   ac $sweep
   foreach copy unloaded loaded
     alter iprobe_{$copy}_p acmag = 0
     alter iprobe_{$copy}_n acmag = 0
-    alter icmprobe_{$copy} acmag = 0
   end
 
-* loop gain of each copy from the two runs (the differential current run
-* injects 1 A and -1 A, 2 A in the mode; the common-mode one injects 1 A)
+* loop gain of each copy from the two runs, each of which injects 2 A in its mode
   foreach loaded 0 1
     if $loaded = 0
       set copy = unloaded
@@ -96,17 +83,10 @@ foreach sign -1 1
       set copy = loaded
       set name = {$mode}_loaded
     end
-    if $sign < 0
-      let returned = {$voltage}.v({$copy}_out_p) - {$voltage}.v({$copy}_out_n)
-      let sent = {$voltage}.v({$copy}_fb_p) - {$voltage}.v({$copy}_fb_n)
-      let driver = vprobe_{$copy}_p#branch - vprobe_{$copy}_n#branch
-      let injected = 2
-    else
-      let returned = {$voltage}.v({$copy}_cms)
-      let sent = {$voltage}.v({$copy}_cmi)
-      let driver = vcmprobe_{$copy}#branch
-      let injected = 1
-    end
+    let returned = {$voltage}.v({$copy}_out_p) + $sign * {$voltage}.v({$copy}_out_n)
+    let sent = {$voltage}.v({$copy}_fb_p) + $sign * {$voltage}.v({$copy}_fb_n)
+    let driver = vprobe_{$copy}_p#branch + $sign * vprobe_{$copy}_n#branch
+    let injected = 2
     let by_voltage = -returned / sent
     let inward = injected - driver
 

@@ -23,7 +23,7 @@ C4p outp inn 0.956p
 R4n outn sum_p 16k noisy=0
 C4n outn sum_p 0.956p
 Vprobe sum_p inp dc 0 ac 1
-Xota inp inn outp outn iref vdd vss cm_xota cm_xota shaper_ota
+Xota inp inn outp outn outp outn iref vdd vss shaper_ota
 XRp outp hg_p vss sky130_fd_pr__res_high_po_5p73 l=2.25
 XRn outn hg_n vss sky130_fd_pr__res_high_po_5p73 l=2.25
 Xload hg_p hg_n vss hg_load
@@ -45,7 +45,7 @@ R2p first_outp first_inn 4k
 C2p first_outp first_inn 3.83p
 R2n first_outn first_inp 4k
 C2n first_outn first_inp 3.83p
-Xfirst first_inp first_inn first_outp first_outn iref1 vdd vss cm_xfirst cm_xfirst shaper_ota
+Xfirst first_inp first_inn first_outp first_outn first_outp first_outn iref1 vdd vss shaper_ota
 
 * ideal noiseless stage 2
 * R3 ends in virtual grounds held at cm. The difference of their currents

@@ -18,7 +18,7 @@ R2p outp inn 4k
 C2p outp inn 3.83p
 R2n outn inp 4k
 C2n outn inp 3.83p
-Xota inp inn outp outn iref vdd vss cm_xota cm_xota shaper_ota
+Xota inp inn outp outn outp outn iref vdd vss shaper_ota
 
 .control
 tran 1n 3u uic

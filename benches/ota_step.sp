@@ -18,7 +18,7 @@ Vsource_p source_p 0 pwl(0 {vdd/2} 1n {vdd/2} 1.01n {vdd/2 + step/2})
 Vsource_n source_n 0 pwl(0 {vdd/2} 1n {vdd/2} 1.01n {vdd/2 - step/2})
 
 Iref iref 0 {iref}
-Xota in_p in_n out_p out_n iref vdd vss cm_xota cm_xota shaper_ota
+Xota in_p in_n out_p out_n out_p out_n iref vdd vss shaper_ota
 R3p source_p in_p {r3}
 R3n source_n in_n {r3}
 R4p out_p in_n {r4}

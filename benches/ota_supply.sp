@@ -19,7 +19,7 @@ R4p outp inn 16k
 C4p outp inn 0.956p
 R4n outn inp 16k
 C4n outn inp 0.956p
-Xota inp inn outp outn iref vdd vss cm_xota cm_xota shaper_ota
+Xota inp inn outp outn outp outn iref vdd vss shaper_ota
 
 * series resistors to the pins, and the pad load
 XRp outp hg_p vss sky130_fd_pr__res_high_po_5p73 l=2.25

@@ -334,6 +334,72 @@ and every row it misses is in the pending list with its figure.
      - Not done yet. Lower R1 and R2 and a larger input pair.
      - Row ``shaper_ota_eni``, open at 80.9 nA.
 
+Shaper OTA, second iteration
+----------------------------
+
+The second schematic (Shaper OTA, sections Why a pfet input and Figures)
+turned up or closed these cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 34 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The stage-1 oscillation of the first iteration. For inputs between
+       about 0.6 and 0.8 V the nfet tail is linear, the pair turns the
+       input common mode into about 5 mS, and C2 couples the outputs back
+       faster than the common-mode loop can answer.
+     - was: blocks the OTA
+     - A ``pfet_01v8_lvt`` input pair, which starts from below where its tail
+       has most room. The start-up sinks are gone.
+     - Rows ``shaper_ota_startup_level`` and ``shaper_ota_startup_ripple``,
+       met on the schematic (-8.5 mV, 1.7 mV at ss_hot).
+   * - With a pfet pair, a stage whose inputs follow its outputs has a second
+       DC state with the outputs near vdd and the pair off. The noise
+       bench's operating point at tt landed there.
+     - blocks stage 1
+     - Two 10 uA keepers lift the stage-1 outputs, so that state has no DC
+       solution.
+     - Row ``shaper_ota_recovery_level`` (bench ``ota_recovery``): released
+       from vdd, stage 1 settles within 9 mV of vdd/2, and a scratch copy
+       without the keepers stays 0.84 to 0.93 V high.
+   * - The common-mode loop opened at the amplifier's input left the path
+       through the inputs closed, and read as positive feedback.
+     - was: no figure
+     - Sense pins on the cell, tied by the bench to the far side of the
+       output probes, so one break opens every common-mode path.
+     - Rows ``shaper_ota_pm_cm`` and ``shaper_ota_pm_cm_loaded``, met on the
+       schematic (69.6 and 55.0 degrees at ff_cold), and
+       ``test_common_mode_loop_inside_the_cell_is_measured``.
+   * - Long stage-1 loads put the pole at the common-mode diode below the
+       crossover (14 MHz at L = 2.5 um).
+     - common-mode margin
+     - The diode carries as much as a load, at L = 1.4 um.
+     - Row ``shaper_ota_pm_cm_loaded``.
+   * - The schematic's ``m=`` gave a device's fingers one mismatch draw with
+       the spread of a single finger, so the offset read several times too
+       large.
+     - was: false miss
+     - The views write ``mult`` equal to ``m``. A pair's offset sigma on the
+       schematic is 1.07 mV against 0.94 extracted and 0.99 by hand.
+     - Run R12 of the Primitive mismatch study and
+       ``test_schematic_devices_carry_their_finger_count_as_mult``; the
+       listed miss ``test_schematic_fingers_draw_their_own_mismatch`` stays,
+       because the fingers of one device still share their draw.
+   * - In unity gain without C4 the differential margin is 33 degrees at
+       ff_cold.
+     - none today
+     - None. Neither shaper stage runs the OTA that way.
+     - Shaper OTA, section Cross-checks.
+   * - R1 and R2 alone still give 40.1 nA of ENI at ss_hot.
+     - blocks eni
+     - Not done yet. The OTA's input noise fell from 12.8 to 8.7 nV/rtHz at
+       1 MHz (ss_hot); R1 and R2 must come down in the shaper stages.
+     - Row ``shaper_ota_eni``, open at 72.0 nA.
+
 Input clamp study
 -----------------
 

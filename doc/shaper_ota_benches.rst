@@ -206,17 +206,18 @@ stage 2 as described under Swing, one without and one with the output
 load. R3, R4 and C4 are ideal ``.param`` values (``r3``, ``r4``, ``c4``),
 so they do not follow the resistor and capacitor corners. Each loop is
 broken at the OTA outputs, between each output pin and everything that it
-drives, for the differential loop. The common-mode loop closes inside the
-cell, from the output sense resistors to the common-mode amplifier, so the
-cell brings that path out on two pins, ``cm_sense`` and ``cm_in``, which the
-shaper joins and the bench opens. Each break is a Tian probe: a 0 V source
-in series and a 0 A current source into the forward side, so the operating
-point is that of the closed stage. Four AC runs from 1 Hz to 10 GHz (100
-points per decade) inject first the voltage and then the current, with
-opposite signs on the two outputs for the differential loop and at the sense
-pins for the common-mode loop. Middlebrook's formula is written without
-dividing by the current into the forward side, which is zero where the loop
-is opened at a gate.
+drives. The cell senses its common mode on two pins of its own,
+``sense_p`` and ``sense_n``, which the shaper ties to the outputs and the
+bench ties to the far side of the probes. One break then opens both
+common-mode paths, the sensing loop and the path through R4 and the OTA
+inputs, and the differential loop as well. Each break is a Tian probe: a
+0 V source in series and a 0 A current source into the forward side, so the
+operating point is that of the closed stage. Four AC runs from 1 Hz to
+10 GHz (100 points per decade) inject first the voltage and then the
+current, with opposite signs on the two outputs for the differential loop
+and equal signs for the common-mode loop. Middlebrook's formula is written
+without dividing by the current into the forward side, which is zero where
+the loop is opened at a gate.
 Both copies are driven in every run. The two ratios of each run are
 combined by Middlebrook's formula into the loop gain T, which is positive
 at low frequency for negative feedback.
@@ -258,16 +259,15 @@ Note that C4 makes the feedback factor rise from 1/9 below 10.4 MHz
 is close to unity gain and the loop gains about 18 degrees of phase from
 the C4 zero. The OTA must therefore be unity-gain stable.
 
-The probe only sees a loop that passes through the output pins. The
-differential loop always does. A common-mode feedback that senses the
-outputs inside the cell closes before the probe, and the bench then sees
-only the weak common-mode path through R4 and the OTA inputs, which never
-reaches one. ``pm_cm_deg`` is then missing and its rows fail. To measure
-the real OTA's common-mode loop, the CMFB must be broken at a point that the
-bench can reach, for example by bringing the sense node and the input of the
-CMFB amplifier out as two ports that the shaper cell joins. The test
-``test_common_mode_loop_inside_the_cell_is_measured`` holds this as a listed
-miss.
+The probe only sees a loop that passes through the output pins. A
+common-mode feedback that senses the outputs inside the cell would close
+before the probe, and the bench would see only the weak path through R4
+and the OTA inputs. The sense pins avoid that, and
+``test_common_mode_loop_inside_the_cell_is_measured`` runs the stand-in
+with its sensing moved to those pins. Opening the sensing loop alone (at
+the amplifier's input) is not enough either, because the path through the
+inputs then stays closed and can have a loop gain above one on its own, so
+that the opened loop reads as positive feedback at 1 Hz.
 
 Hand check
 ~~~~~~~~~~
@@ -424,3 +424,24 @@ the second stand-in come from
 by hand on the stand-in (ideal 200 ohm resistors, and the kit's
 ``res_high_po`` in one test) in about 16 s. At tt the kit resistor gives
 the figures of the ideal 200 ohm within 0.01 degree.
+
+Start-up and recovery
+---------------------
+
+Both benches hold stage 1 as the shaper has it, with R1 and C1 from a
+source at vdd/2 and R2 parallel to C2 from each output back to the
+opposite input, so that the inputs follow the output common mode. The
+bench ``ota_startup`` (``benches/ota_startup.sp``) ramps ``vdd``, ``iref``
+and the source from zero in 1 us and runs 3 us from zero initial
+conditions. It prints ``startup_cm_error_mv``, the mean output common mode
+from 2 to 3 us less vdd/2, and ``startup_ripple_mv``, the larger
+peak-to-peak swing of either output over the same microsecond. The bench
+``ota_recovery`` (``benches/ota_recovery.sp``) starts with the supplies up
+and with the outputs and inputs held at vdd while the operating point is
+solved, which is the state where a pfet input pair is off, and then
+releases them. It prints ``recovery_cm_error_mv`` over the same window.
+
+On the stand-in of the offset benches, whose output common mode is vdd/2
+plus a set shift, both errors equal the shift within 0.5 mV and the ripple
+is zero, and a netlist without the cell prints neither figure
+(``tests/test_ota_startup_bench.py``).

@@ -240,7 +240,7 @@ def test_overdamped_step_prints_no_implied_margin(tmp_path):
     assert "pm_step_deg" not in values
 
 
-# common-mode loop opened at the sense pins
+# common-mode loop through the sense pins
 
 def test_common_mode_loop_inside_the_cell_is_measured(tmp_path):
     values, log = run(tmp_path, "ota_loop.sp", standin(cm_inside=1))

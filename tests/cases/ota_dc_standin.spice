@@ -5,9 +5,9 @@
 .param standin_offset=0 standin_shift=0 standin_mirror=300
 .param standin_white=1 standin_colour=1 standin_corner=3e6
 
-.subckt shaper_ota inp inn outp outn iref vdd vss cm_sense cm_in
-* the sense pins carry no loop here; a bench joins them
-Rsense cm_sense vss 1meg
+.subckt shaper_ota inp inn outp outn sense_p sense_n iref vdd vss
+* the sense pins carry no loop here
+Rsense sense_p sense_n 1g
 
 * bias: iref through a resistive diode, copied into the supply current
 Vsense vdd top 0

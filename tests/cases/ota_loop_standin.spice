@@ -1,5 +1,5 @@
 * Behavioural shaper_ota for the loop benches, of ideal sources, resistors and capacitors
-.subckt shaper_ota inp inn outp outn iref vdd vss cm_sense cm_in dm_gain=1000 dm_p1=0.3meg dm_p2=200meg dm_p3=1e15
+.subckt shaper_ota inp inn outp outn sense_p sense_n iref vdd vss dm_gain=1000 dm_p1=0.3meg dm_p2=200meg dm_p3=1e15
 + cm_gain=300 cm_p1=1meg cm_p2=200meg cm_p3=400meg cm_inside=0 rout=50
 .param twopi=6.283185307179586
 
@@ -18,17 +18,15 @@ Rdm3 dm3 vss 1k
 Cdm3 dm3 vss {1 / (twopi * dm_p3 * 1k)}
 
 * The common-mode loop senses the input common mode, which the feedback
-* network ties to the output common mode, so that it closes through the
-* outputs and the probe there sees it. With cm_inside=1 it senses the
-* outputs instead and closes inside the cell, as a usual CMFB does.
+* network ties to the output common mode. With cm_inside=1 it senses the
+* sense pins instead, as the cell does. Either way it closes through the
+* outputs, where the probe sees it.
 Eref ref vss vdd vss 0.5
 Ein_p sense_in_p vss inp vss {0.5 * (1 - cm_inside)}
 Ein_n sense_in sense_in_p inn vss {0.5 * (1 - cm_inside)}
-Eout_p sense_out_p sense_in outp vss {0.5 * cm_inside}
-Eout_n sense sense_out_p outn vss {0.5 * cm_inside}
-* the sensed level leaves through cm_sense and comes back on cm_in, as in the cell
-Esense cm_sense vss sense vss 1
-Gcm1 vss cm1 ref cm_in {cm_gain * 1m}
+Eout_p sense_out_p sense_in sense_p vss {0.5 * cm_inside}
+Eout_n sense sense_out_p sense_n vss {0.5 * cm_inside}
+Gcm1 vss cm1 ref sense {cm_gain * 1m}
 Rcm1 cm1 vss 1k
 Ccm1 cm1 vss {1 / (twopi * cm_p1 * 1k)}
 Gcm2 vss cm2 cm1 vss 1m
