@@ -153,6 +153,19 @@ def write_views(tmp_path):
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 
 
+def drawn_layers(tmp_path, item, layers) -> dict[str, kdb.Region]:
+    """The given layers of the GDS that item writes, flat and merged, by layer name."""
+    layout = kdb.Layout()
+    layout.read(str(item.write(tmp_path, "tests")["gds"]))
+    top = layout.top_cells()[0]
+    shapes = {}
+    for layer in layers:
+        index = layout.find_layer(*layer.gds)
+        region = kdb.Region() if index is None else kdb.Region(top.begin_shapes_rec(index))
+        shapes[layer.name] = region.merged()
+    return shapes
+
+
 def run_bench(folder: Path, deck: Path, head: list[str], params: list[str], timeout: int = 300):
     """A bench deck in `folder` as signoff assembles a run: our head lines, the deck's body, our params.
 

@@ -10,6 +10,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
+from conftest import drawn_layers
 from remlay import CurrentMirror, DifferentialPair, Mos, tech
 from remlay.checks import guard_ring
 from remlay.primitives import transistors
@@ -29,14 +30,7 @@ def mos(device, length=0.5, **changes):
 
 def drawn(tmp_path, item) -> dict[str, kdb.Region]:
     """Layers of the written GDS, flat and merged, by name; "gate" is poly over diffusion."""
-    layout = kdb.Layout()
-    layout.read(str(item.write(tmp_path, "tests")["gds"]))
-    top = layout.top_cells()[0]
-    shapes = {}
-    for layer in (tech.DIFF, tech.TAP, tech.POLY, tech.NWELL, tech.LVTN, tech.HVI):
-        index = layout.find_layer(*layer.gds)
-        region = kdb.Region() if index is None else kdb.Region(top.begin_shapes_rec(index))
-        shapes[layer.name] = region.merged()
+    shapes = drawn_layers(tmp_path, item, (tech.DIFF, tech.TAP, tech.POLY, tech.NWELL, tech.LVTN, tech.HVI))
     shapes["gate"] = shapes["diff"] & shapes["poly"]
     return shapes
 
