@@ -400,6 +400,44 @@ turned up or closed these cases.
        1 MHz (ss_hot); R1 and R2 must come down in the shaper stages.
      - Row ``shaper_ota_eni``, open at 72.0 nA.
 
+Preamplifier studies
+--------------------
+
+The A0 sizing and A1 output stage studies (A0 sizing; A1 output stage)
+turned up these cases for the preamplifier schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 34 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The first input array gives about 95 nA of ENI from A0 at ss_hot,
+       against a share of about 70 nA.
+     - blocks eni
+     - A0 at 9000 um per device, L = 0.15 um, 4 mA per side: 69.4 nA at
+       ss_hot, tail 0.232 V at ss, 0 C, 1.71 V.
+     - A0 sizing, run R1. The cell is redrawn with the preamplifier.
+   * - With the width halved and the bias following, the channel comes to
+       109.7 nA at ss_hot, under the 120 nA of ``spec:eni``.
+     - fault gate
+     - None in the design. The fault will be a listed miss, and the own
+       margin row of 102 nA reports it, as the plan foresees.
+     - A0 sizing, section Halved-width fault; pending list.
+   * - At an A0 output common mode of vdd/2 the A1 tail is left 0.08 V and
+       is out of saturation.
+     - blocks A1
+     - A0's outputs must sit near 1.2 V (1.08 V or more at every corner).
+     - A1 output stage, section Input common mode; the preamplifier's A0
+       common-mode feedback must meet it.
+   * - The A0 stand-in with A1 has 14 to 18 degrees in unity feedback; the
+       1/9 loop has 72 degrees or more.
+     - none with 1/9
+     - None. The PA always runs with the reference feedback.
+     - A1 output stage, section Figures.
+
 Input clamp study
 -----------------
 
