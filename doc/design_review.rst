@@ -438,6 +438,42 @@ turned up these cases for the preamplifier schematic.
      - None. The PA always runs with the reference feedback.
      - A1 output stage, section Figures.
 
+Input clamp, second study
+-------------------------
+
+The second clamp study (Input clamp study) takes cases 2 and 3 of the
+review of the revised plan. It supersedes the first study below, which is
+kept for its figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 34 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Two-diode strings of ``diode_pd2nw_05v5`` as the kit gives them are
+       singular: the string current comes out as 0 or 244 uA where 0.48
+       and 35 uA are right.
+     - wrong figures
+     - ``rs_int = 0`` and 1.11 ohm per diode, as the kit's wrapper does:
+       0.4761, 35.39 and 335.8 uA, within 0.6 % of the diode law by hand.
+     - Input clamp study, case 2.
+   * - The lower string leaks 336 uA at the ff crossing (253 ohm), which
+       pulls Rin and adds about 41 nA of ENI (the plan says 49).
+     - blocks input_resistance, eni
+     - A thick-oxide clamp with a replica-referenced sense pfet and a
+       follower from vdd: 1.844 V or less on every A0 gate in the 10 mA
+       triangle, 0.19 uA or less at vcm, about 1 pF on ``in``.
+     - Input clamp study; built with the preamplifier.
+   * - The plain strings reach 1.955 V with vdd off when Rf1 returns to an
+       A1 output at vdd3, against the plan's statement that they hold
+       1.95 V.
+     - thin oxide
+     - The chosen clamp holds 1.307 V with vdd off.
+     - Input clamp study.
+
 Input clamp study
 -----------------
 
