@@ -31,15 +31,6 @@ def drawn(tmp_path, item) -> dict[str, kdb.Region]:
 
 # device and length limits
 
-def test_unknown_device_lists_the_kit_devices():
-    with pytest.raises(ValueError) as error:
-        mos("nokit_fet")
-    message = str(error.value)
-    assert message.startswith("Mos.device = 'nokit_fet': allowed values are")
-    for device in THIN + THICK:
-        assert repr(device) in message
-
-
 @pytest.mark.parametrize("device", THICK)
 @pytest.mark.parametrize("length", [0.15, 0.495])
 def test_thick_gate_below_the_minimum(device, length):

@@ -53,12 +53,14 @@ def mirror_offgrid_length() -> CurrentMirror:
     return CurrentMirror("c28", "pfet_01v8", 2.485, 0.235, (1, 6), guard="n")
 
 
-def ringed_mos(name: str, mos: str, device: str, kind: str, rail: str) -> Block:
-    """One transistor in a single ring of `kind`, its body and the ring on `rail`."""
-    item = Mos(mos, device, 4.0, 0.5, 4, body=rail, guard=kind)
-    block = Block(name, ["d", "g", "s", rail])
+def ringed_mos(name: str, mos: str, device: str, kind: str, rail: str, width: float = 4.0,
+               length: float = 0.5, rows: int = 1, ring_rail: str | None = None) -> Block:
+    """One transistor in a single ring of `kind`, its body on `rail` and the ring on `ring_rail` (default `rail`)."""
+    ring_rail = ring_rail or rail
+    item = Mos(mos, device, width, length, 4, rows=rows, body=rail, guard=kind)
+    block = Block(name, ["d", "g", "s", rail] + ([ring_rail] if ring_rail != rail else []))
     block.row([("m1", item, ["d", "g", "s", rail])])
-    block.guard(kind, False, rail)
+    block.guard(kind, False, ring_rail)
     block.straps()
     return block
 
@@ -72,41 +74,21 @@ def ring_p_around_nfet() -> Block:
 
 
 def thick_nfet_in_p_ring() -> Block:
-    nfet = Mos("thick_nfet", "nfet_g5v0d10v5", 5.0, 0.5, 4, rows=2, body="vss", guard="p")
-    block = Block("mos_nfet_g5", ["d", "g", "s", "vss"])
-    block.row([("m1", nfet, ["d", "g", "s", "vss"])])
-    block.guard("p", False, "vss")
-    block.straps()
-    return block
+    return ringed_mos("mos_nfet_g5", "thick_nfet", "nfet_g5v0d10v5", "p", "vss", 5.0, rows=2)
 
 
 def thick_pfet_in_p_ring() -> Block:
     """The body is the n well on vdd3; a p ring is the only ring a thick pfet takes."""
-    pfet = Mos("thick_pfet", "pfet_g5v0d10v5", 5.0, 0.5, 4, rows=2, body="vdd3", guard="p")
-    block = Block("mos_pfet_g5", ["d", "g", "s", "vdd3", "vss"])
-    block.row([("m1", pfet, ["d", "g", "s", "vdd3"])])
-    block.guard("p", False, "vss")
-    block.straps()
-    return block
+    return ringed_mos("mos_pfet_g5", "thick_pfet", "pfet_g5v0d10v5", "p", "vdd3", 5.0, rows=2, ring_rail="vss")
 
 
 def low_threshold_nfet_in_p_ring() -> Block:
-    nfet = Mos("lvt_nfet", "nfet_01v8_lvt", 4.0, 0.15, 4, rows=2, body="vss", guard="p")
-    block = Block("mos_nfet_lvt", ["d", "g", "s", "vss"])
-    block.row([("m1", nfet, ["d", "g", "s", "vss"])])
-    block.guard("p", False, "vss")
-    block.straps()
-    return block
+    return ringed_mos("mos_nfet_lvt", "lvt_nfet", "nfet_01v8_lvt", "p", "vss", length=0.15, rows=2)
 
 
 def low_threshold_pfet_in_n_ring() -> Block:
     """At the shortest gate the kit allows for this device (poly.1b)."""
-    pfet = Mos("lvt_pfet", "pfet_01v8_lvt", 4.0, 0.35, 4, rows=2, body="vdd", guard="n")
-    block = Block("mos_pfet_lvt", ["d", "g", "s", "vdd"])
-    block.row([("m1", pfet, ["d", "g", "s", "vdd"])])
-    block.guard("n", False, "vdd")
-    block.straps()
-    return block
+    return ringed_mos("mos_pfet_lvt", "lvt_pfet", "pfet_01v8_lvt", "n", "vdd", length=0.35, rows=2)
 
 
 def low_threshold_pfet_pair() -> DifferentialPair:
