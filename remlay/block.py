@@ -1,10 +1,10 @@
 """Blocks: primitives placed in rows, joined by met4 straps and met3 spines, inside an optional guard ring."""
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 from remlay import tech, views
-from remlay.geometry import Box, Drawing, cut_positions
+from remlay.geometry import Box, Drawing, cut_positions, nm
 from remlay.primitives.base import NAME, Views
 from remlay.primitives.guard_ring import GuardRing
 from remlay.route import via
@@ -32,17 +32,17 @@ class Placed:
     def stripes(self) -> list[tuple[str, Box]]:
         rename = dict(zip(self.views.ports, self.connections))
         return [(rename[pin.net], pin.box.moved(self.dx, self.dy))
-                for pin in self.views.drawing.pins if pin.metal == "met3"]
+                for pin in self.views.drawing._pins if pin.metal == "met3"]
 
     def bbox(self) -> Box:
         return self.views.drawing.bbox().moved(self.dx, self.dy)
 
     def band(self) -> tuple[int, int]:
         """Heights where straps may cross this primitive, in block nm."""
-        if self.views.strap_band is None:
+        if self.views.strap_band_um is None:
             box = self.bbox()
             return box.y0, box.y1
-        y0, y1 = self.views.strap_band
+        y0, y1 = (nm(value) for value in self.views.strap_band_um)
         return y0 + self.dy, y1 + self.dy
 
 
@@ -68,10 +68,6 @@ class Block:
 
     name: str
     ports: list[str]
-    placed: list[Placed] = field(default_factory=list)
-    rings: list[tuple[GuardRing, Views, int, int]] = field(default_factory=list)
-    strapped: list[str] = field(default_factory=list)
-    spines: list[tuple[str, Box]] | None = None
 
     def __post_init__(self):
         if not isinstance(self.name, str) or not NAME.match(self.name):
@@ -88,7 +84,12 @@ class Block:
         if repeated:
             raise ValueError(f"Block {self.name}: port(s) {', '.join(repeated)} listed twice")
         self.drawing = Drawing.new(self.name)
-        self.cells: dict[str, tuple[object, Views]] = {}
+        # placement state, in nm like the drawing
+        self._cells: dict[str, tuple[object, Views]] = {}
+        self._placed: list[Placed] = []
+        self._rings: list[tuple[GuardRing, Views, int, int]] = []
+        self._strapped: list[str] = []
+        self._spines: list[tuple[str, Box]] | None = None
 
     # placement
 
@@ -97,9 +98,9 @@ class Block:
 
         Each item is (instance, primitive, nets), nets in the order of primitive.ports.
         """
-        if self.strapped:
+        if self._strapped:
             raise ValueError(f"Block {self.name}: row() after straps(); place every row first")
-        if self.rings:
+        if self._rings:
             raise ValueError(f"Block {self.name}: row() after guard(); place every row first, "
                              "since the ring is sized around them")
         items = list(items)
@@ -108,14 +109,14 @@ class Block:
 
         # check every item before anything is drawn
         instances = set()
-        cells = {name: primitive for name, (primitive, _) in self.cells.items()}
+        cells = {name: primitive for name, (primitive, _) in self._cells.items()}
         for item in items:
             if not isinstance(item, tuple) or len(item) != 3:
                 raise ValueError(f"Block {self.name}: row item {item!r} must be (instance, primitive, nets)")
             instance, primitive, connections = item
             if not isinstance(instance, str) or not NAME.match(instance):
                 raise ValueError(f"Block {self.name}: instance name {instance!r} must be a SPICE name")
-            if instance in instances or any(placed.instance == instance for placed in self.placed):
+            if instance in instances or any(placed.instance == instance for placed in self._placed):
                 raise ValueError(f"Block {self.name}: instance name {instance!r} is used twice; "
                                  "give each placement its own name")
             instances.add(instance)
@@ -144,11 +145,11 @@ class Block:
                                  f"ports of {self.name}; add them to the ports, or name an internal "
                                  f"net {INTERNAL}...")
 
-        number = self.placed[-1].row + 1 if self.placed else 0
-        x, y = 0, (self.inner_box().y1 + GAP if self.placed else 0)
+        number = self._placed[-1].row + 1 if self._placed else 0
+        x, y = 0, (self._inner_box().y1 + GAP if self._placed else 0)
         results = [self._views(primitive) for _, primitive, _ in items]
         for (instance, primitive, connections), result in zip(items, results):
-            self.placed.append(Placed(instance, primitive, result, x, y, list(connections), number))
+            self._placed.append(Placed(instance, primitive, result, x, y, list(connections), number))
             self.drawing.place(result.drawing, x, y)
             x += result.drawing.bbox().width + GAP
 
@@ -158,8 +159,8 @@ class Block:
 
     def _views(self, primitive) -> Views:
         """The primitive's views, drawn once per name into this block's layout."""
-        if primitive.name in self.cells:
-            return self.cells[primitive.name][1]
+        if primitive.name in self._cells:
+            return self._cells[primitive.name][1]
         result = primitive.build(labels=False)
         # every primitive draws into a layout of its own; copy its cell into ours
         source = result.drawing
@@ -167,7 +168,7 @@ class Block:
         target.copy_tree(source.cell)
         source.layout = self.drawing.layout
         source.cell = target
-        self.cells[primitive.name] = (primitive, result)
+        self._cells[primitive.name] = (primitive, result)
         return result
 
     def guard(self, kind: str, double: bool, net: str, outer_net: str | None = None,
@@ -175,30 +176,31 @@ class Block:
         """A GuardRing around every row and spine, RING_CLEARANCE nm clear of them.
 
         kind, double and ring_width_um are as in GuardRing; net and outer_net must be
-        ports or internal nets. outer_net defaults to vdd for an outer n ring and vss
-        for an outer p ring.
+        ports, because a ring is tied to a supply that comes in through a pin.
+        outer_net defaults to vdd for an outer n ring and vss for an outer p ring.
         """
-        if not self.placed:
+        if not self._placed:
             raise ValueError(f"Block {self.name}: guard() before row(); place the primitives first, "
                              "since the ring is sized around them")
-        if self.strapped:
+        if self._strapped:
             raise ValueError(f"Block {self.name}: guard() after straps(); call guard() first so that "
                              "the straps reach the ring")
-        if self.rings:
+        if self._rings:
             raise ValueError(f"Block {self.name}: guard() was called already; a block has one ring, "
                              "use double=True for a second one around it")
         ring_name = f"{self.name}_ring"
-        if ring_name in self.cells:
+        if ring_name in self._cells:
             raise ValueError(f"Block {self.name}: a primitive is named {ring_name!r}, the name of the "
                              "block's ring; rename the primitive")
         probe = GuardRing(ring_name, kind, 1.0, 1.0, ring_width_um=ring_width_um, double=double,
                           net=net, outer_net=outer_net)
         for ring_net in probe.ports:
-            if ring_net not in self.ports and not self._internal(ring_net):
+            if ring_net not in self.ports:
                 raise ValueError(f"Block {self.name}: ring net {ring_net!r} is not a port of {self.name}; "
-                                 f"add it to the ports, or name an internal net {INTERNAL}...")
+                                 "a ring must be tied to a supply that comes in through a pin, so add it "
+                                 "to the ports or tie the ring to a port")
         self._plan_spines(probe.ports)
-        inside = self.inner_box().grow(RING_CLEARANCE)
+        inside = self._inner_box().grow(RING_CLEARANCE)
         ring = GuardRing(ring_name, kind, inside.width / 1000, inside.height / 1000,
                          ring_width_um=ring_width_um, double=double, net=net, outer_net=outer_net)
         result = self._views(ring)
@@ -206,7 +208,7 @@ class Block:
         hole_offset = self._hole_offset(ring)
         dx, dy = inside.x0 - hole_offset, inside.y0 - hole_offset
         self.drawing.place(result.drawing, dx, dy)
-        self.rings.append((ring, result, dx, dy))
+        self._rings.append((ring, result, dx, dy))
 
     @staticmethod
     def _hole_offset(ring: GuardRing) -> int:
@@ -217,101 +219,83 @@ class Block:
                                                     else tech.rule("psd.5a"))
         return reach
 
-    def inner_box(self) -> Box:
+    def _inner_box(self) -> Box:
         """The primitives and the spines."""
-        if not self.placed:
+        if not self._placed:
             raise ValueError(f"Block {self.name}: nothing is placed yet; call row() first")
-        box = self.placed[0].bbox()
-        for item in self.placed[1:]:
+        box = self._placed[0].bbox()
+        for item in self._placed[1:]:
             box = box.union(item.bbox())
-        for _, spine in self.spines or []:
+        for _, spine in self._spines or []:
             box = box.union(spine)
         return box
 
     def row_nets(self, number: int) -> list[str]:
         """Nets strapped in one row: those its primitives use, in the order of nets()."""
-        used = {net for item in self.placed if item.row == number for net in item.connections}
+        used = {net for item in self._placed if item.row == number for net in item.connections}
         return [net for net in self.nets() if net in used]
 
     def _plan_spines(self, ring_nets) -> None:
         """A met3 column left of the rows for each net used in several rows, but ring nets."""
-        if self.spines is not None:
+        if self._spines is not None:
             return
-        rows = self.placed[-1].row + 1
+        rows = self._placed[-1].row + 1
         shared = [net for net in self.nets() if net not in ring_nets
                   and sum(net in self.row_nets(number) for number in range(rows)) > 1]
-        bottom = min(item.bbox().y0 for item in self.placed)
-        top = max(item.bbox().y1 for item in self.placed)
-        self.spines = []
+        bottom = min(item.bbox().y0 for item in self._placed)
+        top = max(item.bbox().y1 for item in self._placed)
+        self._spines = []
         x = -GAP
         for net in reversed(shared):
             spine = Box(x - SPINE, bottom, x, top)
             self.drawing.add(tech.MET3, spine)
-            self.spines.insert(0, (net, spine))
+            self._spines.insert(0, (net, spine))
             x -= SPINE + SPINE_SPACE
 
     # wiring
 
     def nets(self) -> list[str]:
         """Ports first, then internal nets in the order the row uses them."""
-        internal = [net for item in self.placed for net in item.connections if net not in self.ports]
+        internal = [net for item in self._placed for net in item.connections if net not in self.ports]
         return self.ports + list(dict.fromkeys(internal))
 
-    def all_stripes(self) -> list[tuple[str, Box]]:
-        stripes = [stripe for item in self.placed for stripe in item.stripes()]
-        for ring, result, dx, dy in self.rings:
-            stripes += [(pin.net, pin.box.moved(dx, dy)) for pin in result.drawing.pins]
-        return stripes + list(self.spines or [])
+    def _all_stripes(self) -> list[tuple[str, Box]]:
+        stripes = [stripe for item in self._placed for stripe in item.stripes()]
+        for ring, result, dx, dy in self._rings:
+            stripes += [(pin.net, pin.box.moved(dx, dy)) for pin in result.drawing._pins]
+        return stripes + list(self._spines or [])
 
     def straps(self) -> None:
         """Horizontal met4 straps over the shared height of each row, one net after another."""
-        if not self.placed:
+        if not self._placed:
             raise ValueError(f"Block {self.name}: straps() before row(); place the primitives first")
-        if self.strapped:
+        if self._strapped:
             raise ValueError(f"Block {self.name}: straps() was called already")
-        ring_nets = [net for ring, _, _, _ in self.rings for net in ring.ports]
-        used = {net for item in self.placed for net in item.connections}
+        ring_nets = [net for ring, _, _, _ in self._rings for net in ring.ports]
+        used = {net for item in self._placed for net in item.connections}
         missing = [net for net in self.nets() if net not in used and net not in ring_nets]
         if missing:
             raise ValueError(f"Block {self.name}: no primitive reaches port(s) {', '.join(missing)}; "
                              "connect each port to a primitive or drop it from the ports")
         self._plan_spines(ring_nets)
-        stripes = self.all_stripes()
+        stripes = self._all_stripes()
         left = min(box.x0 for _, box in stripes)
         right = max(box.x1 for _, box in stripes)
 
         # check every row before drawing any strap
         bands = []
-        for number in range(self.placed[-1].row + 1):
+        for number in range(self._placed[-1].row + 1):
             nets = self.row_nets(number)
             if number == 0:
                 # nets that only the ring reaches take their straps in the bottom row
                 nets = [net for net in self.nets() if net in nets or net not in used]
-            members = [item for item in self.placed if item.row == number]
+            members = [item for item in self._placed if item.row == number]
             shortest = min(members, key=lambda item: item.band()[1] - item.band()[0])
             bottom = max(item.band()[0] for item in members) + STRAP_MARGIN
             top = min(item.band()[1] for item in members) - STRAP_MARGIN
             ys = cut_positions(bottom, top, STRAP, STRAP_SPACE, 0) if top > bottom else []
             if len(ys) < len(nets):
-                need = len(nets) * (STRAP + STRAP_SPACE) - STRAP_SPACE + 2 * STRAP_MARGIN
-                height = shortest.band()[1] - shortest.band()[0]
-                banded = [item for item in members if item.views.strap_band is not None]
-                if banded:
-                    common = max(top - bottom + 2 * STRAP_MARGIN, 0)
-                    bands_text = ", ".join(f"{item.instance} {(item.band()[0] - item.dy) / 1000:.2f} to "
-                                           f"{(item.band()[1] - item.dy) / 1000:.2f} um" for item in banded)
-                    raise ValueError(f"Block {self.name}: {len(nets)} nets of row {number} need a met4 strap "
-                                     f"each, which takes {need / 1000:.2f} um of height across the row, but "
-                                     f"the row's strap bands ({bands_text}, from each primitive's bottom) "
-                                     f"overlap the other primitives over {common / 1000:.2f} um; give "
-                                     "that primitive a taller strap band, place it in a row of its own, "
-                                     "or give the row fewer nets")
-                raise ValueError(f"Block {self.name}: {len(nets)} nets of row {number} need a met4 strap "
-                                 f"each, which takes {need / 1000:.2f} um of height across the row, but "
-                                 f"{shortest.instance} ({shortest.primitive.name}) is {height / 1000:.2f} um "
-                                 f"tall and leaves room for {len(ys)}; make {shortest.instance} at least "
-                                 f"{need / 1000:.2f} um tall ({self._taller(shortest.primitive)}) or give "
-                                 "the row fewer nets")
+                raise ValueError(self._too_few_straps(number, members, nets, len(ys), top - bottom, used))
             bands.append((nets, ys))
 
         labelled = set()
@@ -329,7 +313,47 @@ class Block:
                     crossing = stripe.overlap(strap)
                     if stripe_net == net and crossing is not None:
                         via(self.drawing, "met3", "met4", crossing)
-        self.strapped = list(dict.fromkeys(net for nets, _ in bands for net in nets))
+        self._strapped = list(dict.fromkeys(net for nets, _ in bands for net in nets))
+
+    def _too_few_straps(self, number, members, nets, room, span, used) -> str:
+        """What to change when a row holds fewer straps than it has nets."""
+        need = len(nets) * (STRAP + STRAP_SPACE) - STRAP_SPACE + 2 * STRAP_MARGIN
+        text = (f"Block {self.name}: {len(nets)} nets of row {number} ({', '.join(nets)}) need a met4 strap "
+                f"each, which takes {need / 1000:.2f} um of height across the row")
+        ring_only = [net for net in nets if net not in used]
+        if ring_only:
+            text += (f" ({', '.join(ring_only)} only the ring reaches, so the bottom row carries "
+                     f"{'its strap' if len(ring_only) == 1 else 'their straps'})")
+        banded = [item for item in members if item.views.strap_band_um is not None]
+        if not banded:
+            shortest = min(members, key=lambda item: item.band()[1] - item.band()[0])
+            height = shortest.band()[1] - shortest.band()[0]
+            return (f"{text}, but {shortest.instance} ({shortest.primitive.name}) is {height / 1000:.2f} um "
+                    f"tall and leaves room for {room}; make {shortest.instance} at least "
+                    f"{need / 1000:.2f} um tall ({self._taller(shortest.primitive)}) or give the row fewer nets")
+
+        # A band grows by one strap pitch for each spare strap of a CapacitorArray, and the
+        # other primitives must reach as high.
+        bands = ", ".join(f"{item.instance} {(item.band()[0] - item.dy) / 1000:.2f} to "
+                          f"{(item.band()[1] - item.dy) / 1000:.2f} um" for item in banded)
+        common = max(span + 2 * STRAP_MARGIN, 0)
+        top = max(item.band()[0] for item in members) + need
+        changes = []
+        for item in members:
+            short = top - item.band()[1]
+            if short <= 0:
+                continue
+            if hasattr(item.primitive, "spare_straps"):
+                extra = -(-short // (STRAP + STRAP_SPACE))
+                changes.append(f"give {item.instance} spare_straps={item.primitive.spare_straps + extra}")
+            elif item.views.strap_band_um is None:
+                changes.append(f"make {item.instance} at least {(top - item.dy) / 1000:.2f} um tall "
+                               f"({self._taller(item.primitive)})")
+            else:
+                changes.append(f"place {item.instance} in a row of its own")
+        return (f"{text}, but the row's strap bands ({bands}, from each primitive's bottom) overlap the "
+                f"other primitives over {common / 1000:.2f} um; {' and '.join(changes)}, or give the row "
+                "fewer nets")
 
     @staticmethod
     def _taller(primitive) -> str:
@@ -343,18 +367,18 @@ class Block:
 
     def spice(self) -> str:
         parts, seen = [], set()
-        for item in self.placed:
+        for item in self._placed:
             if item.primitive.name not in seen:
                 parts.append(item.views.spice)
                 seen.add(item.primitive.name)
         lines = [f"X{item.instance} {' '.join(item.connections)} {item.primitive.name}"
-                 for item in self.placed]
+                 for item in self._placed]
         parts.append(views.subckt(self.name, self.ports, lines))
         return "\n".join(parts)
 
     def write(self, build_dir: Path, generator: str) -> dict[str, Path]:
         """Write build_dir/gds, spice and lef; every text is made before the first file is written."""
-        if not self.strapped:
+        if not self._strapped:
             raise ValueError(f"Block {self.name}: write() before straps(); call straps() so that every "
                              "net is wired and every port has a pin")
         self.drawing.normalize()

@@ -1,6 +1,6 @@
 """Boxes in integer nm, and a drawing that collects shapes, labels and pins."""
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import klayout.db as kdb
 
@@ -88,11 +88,20 @@ def cut_positions(start: int, stop: int, size: int, space: int, margin: int) -> 
     return [first + index * (size + space) for index in range(count)]
 
 
-@dataclass
-class Pin:
+@dataclass(frozen=True)
+class PinShape:
     net: str
     metal: str
-    box: Box
+    box: Box  # nm
+
+
+@dataclass(frozen=True)
+class Pin:
+    """A pin shape as a user sees it, its box (x0, y0, x1, y1) in um like every field."""
+
+    net: str
+    metal: str
+    box_um: tuple[float, float, float, float]
 
 
 @dataclass
@@ -101,10 +110,16 @@ class Drawing:
 
     layout: kdb.Layout
     name: str
-    pins: list[Pin] = field(default_factory=list)
 
     def __post_init__(self):
         self.cell = self.layout.create_cell(self.name)
+        self._pins: list[PinShape] = []
+
+    @property
+    def pins(self) -> list[Pin]:
+        return [Pin(shape.net, shape.metal, tuple(value / 1000 for value in
+                                                  (shape.box.x0, shape.box.y0, shape.box.x1, shape.box.y1)))
+                for shape in self._pins]
 
     @classmethod
     def new(cls, name: str) -> "Drawing":
@@ -128,7 +143,7 @@ class Drawing:
         if label:
             text = kdb.Text(net, kdb.Trans(box.cx, box.cy))
             self.cell.shapes(self.index(tech.LABEL[metal])).insert(text)
-        self.pins.append(Pin(net, metal, box))
+        self._pins.append(PinShape(net, metal, box))
 
     def place(self, child: "Drawing", dx: int, dy: int) -> None:
         if child.layout is not self.layout:
@@ -141,7 +156,7 @@ class Drawing:
         if box.x0 == 0 and box.y0 == 0:
             return
         self.cell.transform(kdb.Trans(-box.x0, -box.y0))
-        self.pins = [Pin(pin.net, pin.metal, pin.box.moved(-box.x0, -box.y0)) for pin in self.pins]
+        self._pins = [PinShape(pin.net, pin.metal, pin.box.moved(-box.x0, -box.y0)) for pin in self._pins]
 
     def bbox(self) -> Box:
         box = self.cell.bbox()

@@ -65,7 +65,7 @@ def lef_text(drawing: Drawing, ports: list[str], generator: str,
                 f"{(box.x1 - origin_x) / 1000:.3f} {(box.y1 - origin_y) / 1000:.3f} ;")
 
     pin_boxes: dict[str, dict[str, list[Box]]] = {}
-    for pin in drawing.pins:
+    for pin in drawing._pins:
         pin_boxes.setdefault(pin.net, {}).setdefault(pin.metal, []).append(pin.box)
     missing = [port for port in ports if port not in pin_boxes]
     if missing:
@@ -88,7 +88,7 @@ def lef_text(drawing: Drawing, ports: list[str], generator: str,
 
     # obstruction: every metal shape less the pin shapes, merged
     pin_regions = {metal: kdb.Region() for metal in tech.ROUTING}
-    for pin in drawing.pins:
+    for pin in drawing._pins:
         pin_regions[pin.metal].insert(pin.box.to_db())
     lines.append("  OBS")
     for metal in tech.ROUTING:

@@ -1,10 +1,15 @@
 """The public names, their docstrings, and numpy numbers and sequences as field values."""
 
+import inspect
+import pydoc
+import re
+
 import numpy as np
 import pytest
 
 import remlay
 import remlay.primitives
+from conftest import read_written
 from remlay import Block, CapacitorArray, CurrentMirror, DifferentialPair, GuardRing, Mos, ResistorArray
 
 PUBLIC = ["Mos", "DifferentialPair", "CurrentMirror", "GuardRing", "ResistorArray", "CapacitorArray", "Block"]
@@ -81,3 +86,97 @@ def test_outputs_take_a_list():
 def test_bad_ratios(ratios, expect):
     with pytest.raises(ValueError, match=expect):
         CurrentMirror("cm", "nfet_01v8", 2.0, 1.0, ratios)
+
+
+# numpy floats of any precision, read as the decimal they print as
+
+def small_mirror(**changes):
+    return CurrentMirror("cm", **{**dict(device="nfet_01v8", finger_width_um=2.0, length_um=1.0,
+                                        ratios=(1, 2)), **changes})
+
+
+SIZES = {
+    "Mos.finger_width_um": (lambda value: Mos("m", "nfet_01v8", value, 0.5, 4), 2.3),
+    "Mos.length_um": (lambda value: Mos("m", "nfet_01v8", 2.0, value, 4), 0.15),
+    "Mos.length_um pfet_01v8_lvt": (lambda value: Mos("m", "pfet_01v8_lvt", 2.0, value, 4), 0.35),
+    "DifferentialPair.finger_width_um": (lambda value: DifferentialPair("dp", "nfet_01v8", value, 0.5, 8), 2.3),
+    "DifferentialPair.length_um": (lambda value: DifferentialPair("dp", "nfet_01v8", 2.0, value, 8), 0.15),
+    "DifferentialPair.dummy_row_width_um": (
+        lambda value: DifferentialPair("dp", "nfet_01v8", 2.0, 0.5, 8, dummy_row_width_um=value), 1.3),
+    "CurrentMirror.finger_width_um": (lambda value: small_mirror(finger_width_um=value), 2.3),
+    "CurrentMirror.length_um": (lambda value: small_mirror(device="pfet_01v8_lvt", length_um=value), 0.35),
+    "GuardRing.inner_width_um": (lambda value: GuardRing("r", "p", value, 3.0), 5.3),
+    "GuardRing.inner_height_um": (lambda value: GuardRing("r", "p", 3.0, value), 5.3),
+    "GuardRing.ring_width_um": (lambda value: GuardRing("r", "p", 3.0, 3.0, ring_width_um=value), 0.55),
+    "ResistorArray.width_um": (lambda value: ResistorArray("ra", value, 4.0, (2, 2)), 1.41),
+    "ResistorArray.length_um": (lambda value: ResistorArray("ra", 1.41, value, (2, 2)), 4.3),
+    "CapacitorArray.unit_width_um": (lambda value: CapacitorArray("ca", value, 5.0, (1, 1)), 2.3),
+    "CapacitorArray.unit_length_um": (lambda value: CapacitorArray("ca", 5.0, value, (1, 1)), 5.3),
+}
+
+
+@pytest.mark.parametrize("kind", [np.float32, np.float64, np.float16])
+@pytest.mark.parametrize("field", SIZES)
+def test_numpy_floats_on_the_grid(field, kind):
+    make, value = SIZES[field]
+    made = make(kind(value))
+    assert made == make(value)
+    name = field.split()[0].split(".")[1]
+    assert type(getattr(made, name)) is float and getattr(made, name) == value
+
+
+@pytest.mark.parametrize("make, message", [
+    (lambda: CapacitorArray("ca", np.float32(2.301), 5.0, (1, 1)),
+     r"CapacitorArray.unit_width_um = 2.301: must be a multiple of 0.005"),
+    (lambda: CapacitorArray("ca", np.float32(1.995), 5.0, (1, 1)),
+     r"CapacitorArray.unit_width_um = 1.995: allowed range is 2.0 to 50.0"),
+    (lambda: Mos("m", "pfet_01v8_lvt", 2.0, np.float32(0.345), 4),
+     r"Mos.length_um = 0.345: must be at least 0.35 um for pfet_01v8_lvt"),
+    (lambda: Mos("m", "nfet_01v8", np.float32(2.302), 0.5, 4),
+     r"Mos.finger_width_um = 2.302: must be a multiple of 0.005"),
+    (lambda: ResistorArray("ra", np.float32(1.4), 4.0, (2, 2)), r"ResistorArray.width_um = 1.4: allowed values"),
+    (lambda: GuardRing("r", "p", 3.0, 3.0, ring_width_um=np.float32(0.4999)),
+     r"GuardRing.ring_width_um = 0.4999: allowed range is 0.5 to 10.0"),
+])
+def test_numpy_floats_off_the_grid_or_short_are_refused(make, message):
+    with pytest.raises(ValueError, match=message):
+        make()
+
+
+# what help() shows
+
+def test_block_signature_is_what_a_user_passes():
+    assert list(inspect.signature(Block).parameters) == ["name", "ports"]
+    text = pydoc.render_doc(Block, renderer=pydoc.plaintext)
+    assert "Block(name: str, ports: list[str])" in text
+    for word in ("placed", "rings", "strapped", "spines"):
+        # as an argument, an attribute or a field, but not in the prose of a docstring
+        assert not re.search(rf"\b_?{word}\b\s*[:=,)]|'_?{word}'", text), word
+
+
+def test_block_state_is_not_public():
+    block = Block("b", ["d", "g", "s", "b"])
+    for word in ("placed", "rings", "strapped", "spines", "cells"):
+        assert not hasattr(block, word), word
+
+
+# units of what build() returns
+
+@pytest.mark.parametrize("make", [
+    lambda: CapacitorArray("ca", 5.0, 5.0, (1, 1)),
+    lambda: Mos("m", "nfet_01v8", 4.0, 0.5, 4),
+], ids=["CapacitorArray", "Mos"])
+def test_views_are_in_um(make, tmp_path):
+    item = make()
+    result = item.build()
+    lef = read_written(item.write(tmp_path)).lef
+    width, height = lef.size_um
+    for pin in result.drawing.pins:
+        assert isinstance(pin.box_um[0], float)
+        assert (pin.metal, pin.box_um) in [(metal, tuple(rect)) for metal, rect in lef.pins[pin.net]]
+    if isinstance(item, CapacitorArray):
+        # five ports: 5 x 1.2 um straps, 4 x 0.8 um between them and 1 um at each end
+        low, high = result.strap_band_um
+        assert low == 0.0 and abs(high - 11.2) < 1e-9 and high < height
+    else:
+        assert result.strap_band_um is None

@@ -30,7 +30,7 @@ def region(block, layer) -> kdb.Region:
 
 def stripes_of(block, net) -> kdb.Region:
     found = kdb.Region()
-    for item in block.placed:
+    for item in block._placed:
         for stripe_net, box in item.stripes():
             if stripe_net == net:
                 found.insert(box.to_db())
@@ -52,7 +52,7 @@ def test_row_after_guard_or_straps():
     block.guard("p", False, "b")
     with pytest.raises(ValueError, match="row\\(\\) after guard\\(\\)"):
         block.row([("m2", nfet("m2"), ["d", "g", "s", "b"])])
-    assert [item.instance for item in block.placed] == ["m1"]
+    assert [item.instance for item in block._placed] == ["m1"]
 
 
 def test_guard_after_straps_and_twice():
@@ -85,7 +85,7 @@ def test_same_name_different_parameters():
     with pytest.raises(ValueError, match="two different primitives are named 'm'"):
         block.row([("m1", nfet("m"), ["d", "g", "s", "b"]),
                    ("m2", nfet("m", fingers=8), ["d", "g", "s", "b"])])
-    assert block.placed == []
+    assert block._placed == []
 
 
 def test_same_name_different_kind():
@@ -150,12 +150,12 @@ def test_ring_net_must_be_a_port():
 def test_internal_net_is_strapped_without_a_pin(tmp_path):
     block = cascode()
     block.straps()
-    assert "n_mid" in block.strapped
+    assert "n_mid" in block._strapped
 
     # a met4 strap joins the n_mid stripes of both primitives through via3
     via3, met4 = region(block, tech.VIA3), region(block, tech.MET4)
     lower = kdb.Region()
-    for net, box in block.placed[0].stripes():
+    for net, box in block._placed[0].stripes():
         if net == "n_mid":
             lower.insert(box.to_db())
     upper = stripes_of(block, "n_mid") - lower
@@ -190,7 +190,7 @@ def test_too_few_straps_names_the_short_primitive():
 def test_straps_just_fit(width, fits):
     # five nets take 5 x 1.2 + 4 x 0.8 um of straps and 1 um at each end, 11.2 um in all
     block = cascode(width)
-    height = min(item.bbox().height for item in block.placed)
+    height = min(item.bbox().height for item in block._placed)
     assert (height >= 11200) == fits
     if fits:
         block.straps()
@@ -203,7 +203,7 @@ def test_ring_width_reaches_the_ring():
     block = Block("b", ["d", "g", "s", "b"])
     block.row([("m1", nfet("m", finger_width_um=8.0), ["d", "g", "s", "b"])])
     block.guard("p", False, "b", ring_width_um=2.0)
-    ring, _, _, _ = block.rings[0]
+    ring, _, _, _ = block._rings[0]
     assert ring == GuardRing("b_ring", "p", ring.inner_width_um, ring.inner_height_um, ring_width_um=2.0,
                              net="b")
 
@@ -222,7 +222,7 @@ def two_rows(ring=False) -> Block:
 
 def test_second_row_sits_above_the_first():
     block = two_rows()
-    lower, upper = block.placed
+    lower, upper = block._placed
     assert (lower.row, upper.row) == (0, 1)
     assert upper.bbox().x0 == lower.bbox().x0 == 0
     assert upper.bbox().y0 == lower.bbox().y1 + 2000
@@ -231,40 +231,40 @@ def test_second_row_sits_above_the_first():
 def test_shared_net_gets_a_spine_joined_in_both_rows():
     block = two_rows()
     block.straps()
-    assert [net for net, _ in block.spines] == ["vss", "n_mid"]
+    assert [net for net, _ in block._spines] == ["vss", "n_mid"]
     assert block.row_nets(0) == ["g1", "vss", "n_mid"] and block.row_nets(1) == ["out", "g2", "vss", "n_mid"]
     via3, met4 = region(block, tech.VIA3), region(block, tech.MET4)
     for net in ("n_mid", "vss"):
-        spine = kdb.Region(dict(block.spines)[net].to_db())
+        spine = kdb.Region(dict(block._spines)[net].to_db())
         straps = met4.interacting(via3 & spine)
         assert straps.count() >= 2, net
-        for item in block.placed:
+        for item in block._placed:
             mine = kdb.Region()
             for stripe_net, box in item.stripes():
                 if stripe_net == net:
                     mine.insert(box.to_db())
             assert not straps.interacting(via3 & mine).is_empty(), (net, item.instance)
     # no via joins a spine to a strap of another net
-    for net, spine in block.spines:
-        others = [other for other, _ in block.spines if other != net]
+    for net, spine in block._spines:
+        others = [other for other, _ in block._spines if other != net]
         for other in others:
-            other_straps = met4.interacting(via3 & kdb.Region(dict(block.spines)[other].to_db()))
+            other_straps = met4.interacting(via3 & kdb.Region(dict(block._spines)[other].to_db()))
             assert other_straps.interacting(via3 & kdb.Region(spine.to_db())).is_empty()
 
 
 def test_ring_net_needs_no_spine():
     block = two_rows(ring=True)
     block.straps()
-    assert [net for net, _ in block.spines] == ["n_mid"]
-    ring = block.rings[0][1].drawing.bbox().moved(block.rings[0][2], block.rings[0][3])
-    spine = block.spines[0][1]
+    assert [net for net, _ in block._spines] == ["n_mid"]
+    ring = block._rings[0][1].drawing.bbox().moved(block._rings[0][2], block._rings[0][3])
+    spine = block._spines[0][1]
     assert ring.x0 < spine.x0 and ring.y0 < spine.y0 and spine.y1 < ring.y1
 
 
 def test_one_row_has_no_spine():
     block = cascode()
     block.straps()
-    assert block.spines == []
+    assert block._spines == []
 
 
 def test_instance_names_unique_across_rows():
@@ -321,7 +321,7 @@ class Banded:
 
     def build(self, labels=True):
         result = self.mos.build(labels=labels)
-        return dataclasses.replace(result, strap_band=(self.low, self.high))
+        return dataclasses.replace(result, strap_band_um=(self.low / 1000, self.high / 1000))
 
 
 def banded_block(low, high) -> Block:
@@ -354,3 +354,17 @@ def test_short_resistor_array_gets_resistor_advice():
     block.row([("r", short, short.ports)])
     with pytest.raises(ValueError, match="longer units"):
         block.straps()
+
+
+# ring nets
+
+@pytest.mark.parametrize("connections", [["d", "g", "s", "b"], ["d", "g", "n_sub", "b"]],
+                         ids=["reached by the ring only", "a source too"])
+def test_internal_ring_net_is_refused(connections):
+    block = Block("b", ["d", "g", "s", "b"])
+    block.row([("m1", nfet("m", finger_width_um=8.0), connections)])
+    with pytest.raises(ValueError, match=r"ring net 'n_sub' is not a port of b; .*add it to the ports"):
+        block.guard("p", False, "n_sub")
+    with pytest.raises(ValueError, match=r"ring net 'n_sub' is not a port of b"):
+        block.guard("p", True, "b", outer_net="n_sub")
+    assert block._rings == [] and block.drawing.cell.child_cells() == 1

@@ -1,5 +1,6 @@
 """CapacitorArray: field checks, netlist, drawn geometry, connectivity and the port band."""
 
+import dataclasses
 import re
 import shutil
 import subprocess
@@ -15,7 +16,7 @@ from remlay import block as block_module
 from remlay import tech, views
 from remlay.block import Block
 from remlay.primitives import capacitors
-from remlay.primitives.capacitors import DUMMY, MODEL, CapacitorArray
+from remlay.primitives.capacitors import DUMMY, MODEL, CapacitorArray, band_height
 from remlay.primitives.centroid import centroid_offset
 
 BASE = dict(name="ca", unit_width_um=10.0, unit_length_um=10.0, units=(4, 4))
@@ -314,7 +315,7 @@ def test_columns_mirrored(sample):
 def test_port_band(sample):
     item, result, written = sample
     box = written.bbox()
-    y0, y1 = result.strap_band
+    y0, y1 = (round(value * 1000) for value in result.strap_band_um)
     assert 0 <= y0 < y1 <= box.height()
     band = kdb.Region(kdb.Box(box.left, y0, box.right, y1))
     assert (band & written.region(tech.MET4.gds)).is_empty()
@@ -330,9 +331,9 @@ def test_pins(sample):
     pins = result.drawing.pins
     assert [pin.net for pin in pins] == item.ports
     assert {pin.metal for pin in pins} == {"met3"}
-    y0, y1 = result.strap_band
+    y0, y1 = result.strap_band_um
     for pin in pins:
-        assert pin.box.y0 <= y0 and pin.box.y1 > y1
+        assert pin.box_um[1] <= y0 and pin.box_um[3] > y1
     assert list(written.lef.pins) == item.ports
     label_layer = written.layout.find_layer(*tech.LABEL["met3"])
     labels = {shape.text.string for shape in written.top.shapes(label_layer).each() if shape.is_text()}
@@ -402,10 +403,10 @@ def test_block_straps_only_in_the_band():
     block = Block("cap_block", item.ports)
     block.row([("c1", item, item.ports)])
     block.straps()
-    straps = [pin.box for pin in block.drawing.pins if pin.metal == "met4"]
+    straps = [pin.box_um for pin in block.drawing.pins if pin.metal == "met4"]
     assert len(straps) == len(item.ports)
-    y0, y1 = result.strap_band
-    assert all(y0 <= strap.y0 and strap.y1 <= y1 for strap in straps)
+    y0, y1 = result.strap_band_um
+    assert all(y0 <= strap[1] and strap[3] <= y1 for strap in straps)
 
 
 def test_block_row_with_more_nets_than_the_band_holds():
@@ -616,3 +617,63 @@ def test_bottom_tracks_apart_from_other_tops(tmp_path, units, plates, columns):
             second = l2n.shapes_of_net(circuit.net_by_name(top), l2n.layer_by_name(upper), True)
             assert not first.is_empty() and not second.is_empty(), (bottom, top, lower, upper)
             assert not too_close(first, second, APART), (bottom, top, lower, upper)
+
+
+# an array in a ring whose nets it does not have
+
+def ringed(item) -> Block:
+    block = Block("cap_in_ring", item.ports + ["vdd"])
+    block.row([("c1", item, item.ports)])
+    block.guard("p", True, "vss", outer_net="vdd")
+    return block
+
+
+def advised_spares(message: str) -> dict[str, int]:
+    return {instance: int(count) for instance, count in re.findall(r"give (\w+) spare_straps=(\d+)", message)}
+
+
+def test_ring_net_beside_the_array_follows_the_advice(tmp_path):
+    item = make(name="ca_ringed", units=(2, 2), plates=(("vn", "t0"), ("vn", "t1")))
+    with pytest.raises(ValueError) as error:
+        ringed(item).straps()
+    message = str(error.value)
+    assert "vdd" in message and "only the ring reaches" in message
+    assert advised_spares(message) == {"c1": 1}
+
+    spared = dataclasses.replace(item, spare_straps=1)
+    block = ringed(spared)
+    block.straps()
+    written = read_written(block.write(tmp_path, "tests"))
+    assert list(written.lef.pins) == ["vn", "t0", "t1", "vss", "vdd"]
+    low, high = spared.build(labels=False).strap_band_um
+    assert abs(high - low - band_height(len(item.ports) + 1) / 1000) < 1e-9
+    assert spared.build().spice == item.build().spice
+
+
+def test_two_arrays_in_a_row_follow_the_advice(tmp_path):
+    item = make(units=(2, 2))
+    other = make(name="ca_other", plates=(("x0", "y0"), ("x1", "y1")))
+    ports = item.ports + other.ports[:-1]
+
+    def row(first, second):
+        block = Block("two_arrays", ports)
+        block.row([("c1", first, first.ports), ("c2", second, second.ports)])
+        return block
+
+    with pytest.raises(ValueError) as error:
+        row(item, other).straps()
+    advice = advised_spares(str(error.value))
+    assert advice == {"c1": 4, "c2": 4}
+    block = row(dataclasses.replace(item, spare_straps=advice["c1"]),
+                dataclasses.replace(other, spare_straps=advice["c2"]))
+    block.straps()
+    read_written(block.write(tmp_path, "tests"))
+
+
+def test_spare_straps_only_lengthen_the_band():
+    item = make(units=(2, 2))
+    plain, spared = item.build(labels=False), dataclasses.replace(item, spare_straps=2).build(labels=False)
+    assert spared.spice == plain.spice
+    grown = spared.drawing.bbox().height - plain.drawing.bbox().height
+    assert grown == 2 * (block_module.STRAP + block_module.STRAP_SPACE)
+    assert spared.strap_band_um[1] - plain.strap_band_um[1] == pytest.approx(grown / 1000)

@@ -113,3 +113,16 @@ def test_render_without_the_kit_fails(tmp_path, changes, message):
     assert result.returncode != 0
     assert message in result.stderr
     assert not list(tmp_path.rglob("*.png"))
+
+
+def test_opening_names_every_public_name():
+    text = PAGE.read_text()
+    imported = re.search(r"^\s+from remlay import (.+)$", text, re.M)
+    assert imported, "no import line in the opening example"
+    assert [name.strip() for name in imported.group(1).split(",")] == remlay.__all__
+    counted = re.search(r"(\w+) primitives are public", text)
+    assert counted is None or counted.group(1) == "six", counted.group(0)
+
+
+def test_block_section_states_the_ring_net_rule():
+    assert "a ring net that is not a port" in " ".join(sections()["Block"].split())

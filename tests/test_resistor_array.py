@@ -76,7 +76,7 @@ BAD = [
     bad("body", "1v"), bad("body", ""), bad("body", None),
     bad("dummies", 0), bad("dummies", 5), bad("dummies", 1.0), bad("dummies", True),
     bad("columns", -1), bad("columns", 9), bad("columns", 2.0), bad("columns", True), bad("columns", "2"),
-    bad("columns", 1, "ResistorArray.columns = 1: gives 65 rows", units=(65,)),
+    bad("columns", 1, "ResistorArray.columns = 1: allowed range is 0, or 2 to 65", units=(65,)),
 ]
 
 
@@ -414,7 +414,7 @@ def test_block_straps_across_the_array(tmp_path):
     block.straps()
     paths = block.write(tmp_path, "tests")
     assert all(path.is_file() for path in paths.values())
-    assert set(block.strapped) == set(array.ports)
+    assert set(block._strapped) == set(array.ports)
 
 
 # writing

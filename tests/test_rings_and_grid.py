@@ -63,7 +63,7 @@ def test_double_ring_keeps_wide_met3_spacing(width):
 
 def test_issue_ring_matches_its_block():
     block = primitive_cells.pfet_in_wide_double_p_ring()
-    ring = block.rings[0][0]
+    ring = block._rings[0][0]
     assert (ring.inner_width_um, ring.inner_height_um, ring.ring_width_um) == (10.93, 20.36, 10.0)
     assert (ring.net, ring.outer_net, ring.double) == ("vss", "s", True)
 

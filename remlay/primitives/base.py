@@ -20,6 +20,10 @@ def plain(value):
         return value
     if isinstance(value, numbers.Integral):
         return int(value)
+    if isinstance(value, np.floating):
+        # A float32 holds 2.3 as 2.2999999523, which is off the 5 nm grid, so we take
+        # the shortest decimal that it prints as, the value that was written.
+        return float(str(value))
     if isinstance(value, numbers.Real):
         return float(value)
     return value
@@ -98,9 +102,9 @@ class Views:
     drawing: Drawing
     ports: list[str]
     spice: str  # one .subckt
-    # (y0, y1) in the drawing's own nm where a block may run met4 straps across
-    # the whole width; None means anywhere (a primitive with no met4 of its own)
-    strap_band: tuple[int, int] | None = None
+    # (y0, y1) in um from the drawing's bottom where a block may run met4 straps
+    # across the whole width; None means anywhere (a primitive with no met4 of its own)
+    strap_band_um: tuple[float, float] | None = None
 
 
 def as_tuple(owner, field, value, example):

@@ -18,6 +18,7 @@ UNITS = (1, 256)
 TOTAL_UNITS = 400
 CAPACITORS = 16
 COLUMNS = 64
+SPARE_STRAPS = (0, 16)
 
 # plates and their clearances
 MARGIN = tech.rule("capm.3")
@@ -87,7 +88,7 @@ class CapacitorArray(Primitive):
     shield, and a met4 dummy shield runs in the gap above it. Below the array
     the tracks reach met2 buses that lie under dummy met3, and each port's net
     comes down as a met3 stripe into a band that holds no met4, where a Block
-    straps the ports; Views.strap_band gives its heights.
+    straps the ports; Views.strap_band_um gives its heights.
 
     name: cell and subcircuit name, a SPICE name.
     unit_width_um, unit_length_um: capm size of one unit along x and y, 2.0 to
@@ -102,6 +103,10 @@ class CapacitorArray(Primitive):
     columns: units per row of the active grid, 1 up to the total of units and at
         most 64, or 0 for a grid near square in um. The ring adds two rows and
         two columns.
+    spare_straps: room in the port band for this many more straps, 0 to 16, for
+        nets of a block that cross the array without being its ports (another
+        primitive's nets in the same row, or a ring net). Each one makes the
+        cell 2.0 um taller and changes nothing else.
 
     ports are the distinct plate nets in the order given, then dummy.
 
@@ -118,6 +123,7 @@ class CapacitorArray(Primitive):
     plates: tuple = ()
     dummy: str = "vss"
     columns: int = 0
+    spare_straps: int = 0
 
     NET_FIELDS = ("dummy",)
     SEQUENCE_FIELDS = {"units": "(4, 4)", "plates": "(('t0', 'b0'), ('t1', 'b1'))"}
@@ -151,6 +157,7 @@ class CapacitorArray(Primitive):
         object.__setattr__(self, "plates", tuple(pairs))
 
         need_int(owner, "columns", self.columns, 0, min(COLUMNS, total))
+        need_int(owner, "spare_straps", self.spare_straps, *SPARE_STRAPS)
         try:
             self.active_grid()
         except ValueError as error:
@@ -239,7 +246,7 @@ class CapacitorArray(Primitive):
             y = shields[-1][0] - TRACK_SPACE
         plane_bottom = strips[-1][0]
         step = (plane_bottom - TRACK_SPACE - DROP, plane_bottom - TRACK_SPACE)
-        band = (step[0] - TRACK_SPACE - band_height(len(self.ports)), step[0] - TRACK_SPACE)
+        band = (step[0] - TRACK_SPACE - band_height(len(self.ports) + self.spare_straps), step[0] - TRACK_SPACE)
 
         # Every row of a channel side has its own slot: the bottom track, the top track and
         # a dummy shield, rows further up further from the plates. A track runs from its tab
@@ -347,7 +354,7 @@ class CapacitorArray(Primitive):
         drawing.normalize()
         lines = self._netlist(grid, width, length)
         return Views(drawing, self.ports, views.subckt(self.name, self.ports, lines),
-                     strap_band=(band[0] - bottom, band[1] - bottom))
+                     strap_band_um=((band[0] - bottom) / 1000, (band[1] - bottom) / 1000))
 
     # pieces
 

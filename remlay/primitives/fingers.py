@@ -72,6 +72,11 @@ def narrowest_finger(nets: int) -> int:
     return nets * (GATE_TRACK + TRACK_SPACE) - TRACK_SPACE
 
 
+def most_nets(width: int) -> int:
+    """Source and drain nets of a row whose thin met2 tracks fit a finger of `width` nm."""
+    return (width + TRACK_SPACE) // (GATE_TRACK + TRACK_SPACE)
+
+
 @dataclass(frozen=True)
 class Gate:
     device: str  # netlist label; "dummy" for a tied-off finger

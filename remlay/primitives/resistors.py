@@ -7,7 +7,8 @@ import numpy as np
 
 from remlay import tech, views
 from remlay.geometry import Box, Drawing, cut_positions, nm
-from remlay.primitives.base import Primitive, Views, need_choice, need_counts, need_int, need_name, need_number
+from remlay.primitives.base import (Primitive, Views, is_int, need_choice, need_counts, need_int, need_name,
+                                    need_number)
 from remlay.primitives.centroid import SPARE, common_centroid
 from remlay.route import via
 
@@ -170,11 +171,13 @@ class ResistorArray(Primitive):
         need_choice(owner, "connection", self.connection, CONNECTIONS)
         self._check_ends(owner)
         need_int(owner, "dummies", self.dummies, 1, 4)
-        need_int(owner, "columns", self.columns, 0, total)
-        rows = -(-total // (self.columns or total))
-        if rows > ROWS:
-            raise ValueError(f"ResistorArray.columns = {self.columns}: gives {rows} rows of units, "
-                             f"at most {ROWS}; use at least {-(-total // ROWS)} columns")
+        least = -(-total // ROWS)
+        if least > 1:
+            if not is_int(self.columns) or not (self.columns == 0 or least <= self.columns <= total):
+                raise ValueError(f"ResistorArray.columns = {self.columns!r}: allowed range is 0, or {least} "
+                                 f"to {total}, so that the {total} units take at most {ROWS} rows")
+        else:
+            need_int(owner, "columns", self.columns, 0, total)
 
     def _check_ends(self, owner):
         if not self.ends:

@@ -6,9 +6,10 @@ from remlay import tech, views
 from remlay.geometry import Drawing, nm
 from remlay.primitives.base import (Primitive, Views, is_number, need_choice, need_distinct, need_int, need_name,
                                     need_number)
-from remlay.primitives.fingers import DEVICES, Device, FingerArray, Gate, Row, narrowest_finger
+from remlay.primitives.fingers import DEVICES, Device, FingerArray, Gate, Row, most_nets, narrowest_finger
 
-FINGER_WIDTH = (1.0, 24.0)  # upper end keeps every diffusion within 15 um of a tap (LU.2, LU.3)
+WIDEST_FINGER = 24.0  # keeps every diffusion within 15 um of a tap (LU.2, LU.3)
+DUMMY_ROW_WIDTH = (1.0, WIDEST_FINGER)
 # kit rule on the shortest gate, where it is not poly.1a
 SHORTEST_GATE_RULE = {
     "pfet_01v8_lvt": "poly.1b",
@@ -19,9 +20,11 @@ LENGTH = {device: (tech.RULES[SHORTEST_GATE_RULE.get(device, "poly.1a")].value_u
 GUARDS = (None, "p", "n")
 
 
-def check_common(owner, self):
+def check_common(owner, self, nets: int | None):
+    """Device, finger width (when the row's nets are known), length, dummies and guard."""
     need_choice(owner, "device", self.device, tuple(DEVICES))
-    need_number(owner, "finger_width_um", self.finger_width_um, *FINGER_WIDTH, step=0.005)
+    if nets is not None:
+        check_finger_width(owner, self, nets)
     shortest, longest = LENGTH[self.device]
     if self.device in SHORTEST_GATE_RULE and is_number(self.length_um) and self.length_um < shortest:
         raise ValueError(f"{owner}.length_um = {self.length_um!r}: must be at least {shortest:g} um "
@@ -38,13 +41,15 @@ def check_common(owner, self):
                          "(kit rule hvnwell.8)")
 
 
-def need_track_room(owner, self, nets: int):
+def check_finger_width(owner, self, nets: int):
     """A row of `nets` source and drain nets needs a met2 track for each."""
     narrowest = narrowest_finger(nets) / 1000
-    if self.finger_width_um < narrowest:
-        raise ValueError(f"{owner}.finger_width_um = {self.finger_width_um!r}: must be at least "
-                         f"{narrowest:g} um, so that each row holds a met2 track for each of its {nets} "
-                         "source and drain nets")
+    value = self.finger_width_um
+    if is_number(value) and value < narrowest:
+        raise ValueError(f"{owner}.finger_width_um = {value!r}: must be at least {narrowest:g} um, so that "
+                         f"each row holds a met2 track for each of its {nets} source and drain nets; "
+                         f"allowed range is {narrowest} to {WIDEST_FINGER}")
+    need_number(owner, "finger_width_um", value, narrowest, WIDEST_FINGER, step=0.005)
 
 
 def dummy_gates(count: int, net: str) -> tuple[Gate, ...]:
@@ -127,8 +132,7 @@ class Mos(Primitive):
         owner = "Mos"
         self.coerce()
         self.check_names()
-        check_common(owner, self)
-        need_track_room(owner, self, 2)
+        check_common(owner, self, 2)
         need_int(owner, "fingers", self.fingers, 1, 2000)
         need_int(owner, "rows", self.rows, 1, 64)
         if self.fingers % self.rows:
@@ -203,12 +207,11 @@ class DifferentialPair(Primitive):
         owner = "DifferentialPair"
         self.coerce()
         self.check_names()
-        check_common(owner, self)
-        need_track_room(owner, self, 3)
+        check_common(owner, self, 3)
         need_int(owner, "fingers", self.fingers, 2, 2000)
         need_int(owner, "rows", self.rows, 1, 64)
         need_choice(owner, "pattern", self.pattern, PATTERNS)
-        need_number(owner, "dummy_row_width_um", self.dummy_row_width_um, *FINGER_WIDTH, step=0.005)
+        need_number(owner, "dummy_row_width_um", self.dummy_row_width_um, *DUMMY_ROW_WIDTH, step=0.005)
         if self.fingers % (2 * self.rows):
             raise ValueError(f"DifferentialPair.fingers = {self.fingers}: must be a multiple of "
                              f"2 x rows = {2 * self.rows} (units of two fingers, equal on every row)")
@@ -296,7 +299,7 @@ class CurrentMirror(Primitive):
         owner = "CurrentMirror"
         self.coerce()
         self.check_names()
-        check_common(owner, self)
+        check_common(owner, self, None)
         if len(self.ratios) < 2:
             raise ValueError(f"CurrentMirror.ratios = {self.ratios!r}: must hold a reference "
                              "and at least one output, such as (1, 4)")
@@ -310,7 +313,12 @@ class CurrentMirror(Primitive):
         need_distinct(owner, [("reference", self.reference),
                               *((f"outputs[{index}]", net) for index, net in enumerate(self.outputs)),
                               ("source", self.source)])
-        need_track_room(owner, self, len(self.outputs) + 2)
+        most = most_nets(nm(WIDEST_FINGER)) - 2
+        if len(self.outputs) > most:
+            raise ValueError(f"CurrentMirror.outputs = {self.outputs!r}: {len(self.outputs)} outputs need "
+                             f"fingers of at least {narrowest_finger(len(self.outputs) + 2) / 1000:g} um, "
+                             f"beyond the widest {WIDEST_FINGER} um; use at most {most} outputs")
+        check_finger_width(owner, self, len(self.outputs) + 2)
 
     @property
     def ports(self) -> list[str]:
