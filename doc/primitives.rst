@@ -3,10 +3,10 @@ Primitives
 
 A primitive is a frozen dataclass whose fields are its parameters. It draws
 its own layout with klayout.db and writes the matching SPICE subcircuit and
-LEF abstract, so the netlist and the layout always agree on every size. Four
+LEF abstract, so the netlist and the layout always agree on every size. Six
 primitives are public, and a ``Block`` places them into a cell of a design::
 
-    from remlay import Mos, DifferentialPair, CurrentMirror, GuardRing, Block
+    from remlay import Mos, DifferentialPair, CurrentMirror, GuardRing, ResistorArray, CapacitorArray, Block
 
     tail = Mos("tail", "nfet_01v8", 10.0, 0.5, 150, rows=5, source="vss", body="vss")
     tail.write("build")  # build/gds/tail.gds, build/spice/tail.spice, build/lef/tail.lef
@@ -16,7 +16,10 @@ writing anything. ``write(build_dir, generator)`` writes the GDS, SPICE and
 LEF views under ``build_dir/gds``, ``build_dir/spice`` and ``build_dir/lef``.
 The first line of the SPICE and LEF files names the generator, which is
 ``remlay.Mos`` and so on unless another name is given. The cell, the
-subcircuit and the LEF macro all take the primitive's ``name``.
+subcircuit and the LEF macro all take the primitive's ``name``. What
+``build()`` returns gives sizes in um, as the fields do. Each pin of
+``drawing.pins`` has its box as ``box_um`` (x0, y0, x1, y1), and
+``strap_band_um`` is the height range of a ``CapacitorArray``'s port band.
 
 How transistors are drawn
 -------------------------
@@ -55,7 +58,9 @@ that hold for every primitive are:
 * ``name`` and every net field must be a SPICE name, a letter or ``_``
   followed by letters, digits or ``_``.
 * Widths, lengths and sizes in um must lie on the 5 nm grid (2.005 is
-  accepted, 2.001 is not).
+  accepted, 2.001 is not). A numpy float is read as the decimal it prints
+  as, so ``np.float32(2.3)`` is 2.3 and not the 2.2999999523 that it holds,
+  while ``np.float32(2.301)`` is still refused.
 * Counts must be whole numbers and switches must be ``True`` or ``False``.
   A float such as ``4.0`` is refused where a count is expected.
 
@@ -83,8 +88,10 @@ so a row with N such nets needs a finger width of at least 0.7 N - 0.3 um.
 
 A narrower finger is refused by the constructor with a message such as
 ``Mos.finger_width_um = 1.0: must be at least 1.1 um, so that each row holds
-a met2 track for each of its 2 source and drain nets``. Only a wider finger
-helps here, because the track count does not depend on the number of fingers.
+a met2 track for each of its 2 source and drain nets; allowed range is 1.1
+to 24.0``. Only a wider finger helps here, because the track count does not
+depend on the number of fingers. A ``CurrentMirror`` therefore has at most
+32 outputs, whose 34 tracks need 23.5 um fingers.
 
 Mos
 ---
@@ -466,7 +473,7 @@ order, source and body.
      - kit device
    * - ``finger_width_um``
      - um
-     - 0.7 k + 1.1 to 24.0 (k outputs)
+     - 0.7 k + 1.1 to 24.0 (k outputs, at most 32)
      - required
      - width of each finger
    * - ``length_um``
@@ -492,7 +499,7 @@ order, source and body.
      - drain and gate of the reference, gate of every output
    * - ``outputs``
      -
-     - SPICE names, one per ratio after the first
+     - SPICE names, one per ratio after the first, at most 32
      - ``("out",)``
      - output drains
    * - ``source``
@@ -623,13 +630,20 @@ strapped like a port but gets no pin.
   row 2 um above the last one.
 * ``guard(kind, double, net, outer_net, ring_width_um)`` draws a
   ``GuardRing`` 1.5 um clear of every row. It comes after the last row.
+  ``net`` and ``outer_net`` must be ports of the block, because a ring is
+  tied to a supply and a supply comes in through a pin. An internal net
+  would leave the ring floating or tie it to a node of the circuit.
 * ``straps()`` runs horizontal met4 straps across each row, one strap for
   each net that the row uses, with a via3 wherever a met3 stripe of the same
   net crosses. A net used in more than one row is joined by a vertical met3
   spine to the left of the rows, except a ring net, which the ring sides join.
-  Every row must be tall enough for its straps (1.2 um each, 0.8 um apart,
-  1 um clear at both ends), and the error names the primitive that is too
-  short and the height it needs.
+  A net that only the ring reaches is strapped in the bottom row, so that
+  it gets its pin. Every row must be tall enough for its straps (1.2 um
+  each, 0.8 um apart, 1 um clear at both ends), and the error names the
+  primitive that is too short and the height it needs. A ``CapacitorArray``
+  takes straps only in its port band, so in a row with other nets than its
+  ports, or in the bottom row of a ring on another net, it needs
+  ``spare_straps`` and the error gives the number.
 * ``write(build_dir, generator)`` writes the block's GDS, SPICE and LEF
   views, with the generator named in the first line of the text views.
 
@@ -975,11 +989,13 @@ that strip. A track thus crosses other nets only with dummy metal between.
 The strips stay under 3 um high so that Magic's wide-metal spacing
 (met3.3c) never applies to them. Below the buses each stripe changes to met3
 and goes down into the port band at the bottom of the cell, with a dummy
-finger on either side. The band holds no met4, and ``Views.strap_band`` gives
-its height range, so a ``Block`` runs its straps only there. The band has room
-for one strap per port (2 um each and 1 um at both ends). The stripes are the
-pins, one per port, each labelled, and the ``dummy`` pin is one of the
-fingers.
+finger on either side. The band holds no met4, and ``Views.strap_band_um``
+gives its height range, so a ``Block`` runs its straps only there. The band
+has room for one strap per port and one for each of ``spare_straps`` (2 um
+each and 1 um at both ends). A spare place serves a net of the block that
+crosses the array without being one of its ports, such as the outer net of
+a double ring. The stripes are the pins, one per port, each labelled, and
+the ``dummy`` pin is one of the fingers.
 
 Because every unit is wired alike and the track and tab lengths grow
 linearly with the row, the wiring of a capacitor is its number of units times
@@ -1042,6 +1058,11 @@ dummies included, exactly as Magic extracts them, top plate first::
      - 0 to the number of units, at most 64
      - 0
      - units per row of the active grid, 0 for a grid near square in um
+   * - ``spare_straps``
+     -
+     - 0 to 16
+     - 0
+     - room in the port band for straps of other nets, 2 um of height each
 
 The ring adds two rows and two columns to the active grid. A unit of 50 um by
 50 um is allowed by both kit decks that ``signoff`` runs. The kit's rule list

@@ -52,13 +52,53 @@ print(paths)
 ```
 
 A net that is not a port must start with `n_`. It is strapped like a port but
-gets no pin. Each further `row()` call places a row above the last one, and a
+gets no pin. The nets of a ring must be ports, because a ring is tied to a
+supply. Each further `row()` call places a row above the last one, and a
 net used in several rows is joined by a met3 spine left of the rows. A
 `CapacitorArray` has met4 plates of its own, so straps cross it only in a port
-band below its units, and it is best placed in a row of its own. Every mistake that would give a wrong view (two parameter sets
+band below its units, and it is best placed in a row of its own. In a row with
+other nets, or in the bottom row of a ring on a net that is not one of its
+ports, it needs `spare_straps`, and the error gives the number. Every mistake that would give a wrong view (two parameter sets
 under one name, a call out of order, too little height for the straps) raises
 `ValueError` with what to change, before any file is written. The parameters,
 units and limits of each primitive are in `doc/primitives.rst`.
+
+## Checking a cell of your own
+
+Both checks are shown here on the example above, run from the folder where it
+wrote `build/`.
+
+The guard-ring check reads the GDS and requires every guard mark to lie inside
+a closed, contacted tap ring of its kind. `--expect` is the number of marked
+groups that the cell must hold, one for each primitive drawn with `guard`
+unless their marks touch. The mirror and the cascode of the example give two:
+
+    python3 -m remlay.checks.guard_ring build/gds/current_sink.gds --cell current_sink --expect 2
+
+It prints a line for each group and ends in `guard_ring: PASS`, or in
+`guard_ring: FAIL` with the reason and exit status 1. A missing ring fails,
+and so does a cell with fewer groups than `--expect`, which catches a lost mark.
+
+`signoff` runs its layout checks (DRC, LVS, extraction and LEF) from a
+configuration of seven lines, here `current_sink.toml` beside `build/`:
+
+```toml
+kind = "analog"
+kit = "sky130"
+[library]
+cells = ["current_sink"]
+layout = "build/gds/{cell}.gds"
+schematic = "build/spice/{cell}.spice"
+lef = ["build/lef/{cell}.lef"]
+```
+
+    signoff run current_sink.toml --only drc,lvs,pex,lef -j 1
+
+The paths are relative to the folder that the command runs in. The run ends
+`SIGNOFF PARTIAL`, because an analog cell is signed off against a
+specification of corners, benches and `[[spec]]` rows, as in
+`signoff/primitives.toml` (see `signoff help spec`). Without `--only` the run
+fails for want of one, and only a run that ends `SIGNOFF PASS` is signed off.
 
 ## Set-up
 
