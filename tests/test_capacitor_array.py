@@ -677,3 +677,17 @@ def test_spare_straps_only_lengthen_the_band():
     grown = spared.drawing.bbox().height - plain.drawing.bbox().height
     assert grown == 2 * (block_module.STRAP + block_module.STRAP_SPACE)
     assert spared.strap_band_um[1] - plain.strap_band_um[1] == pytest.approx(grown / 1000)
+
+
+def test_array_beside_a_short_transistor_names_both_changes():
+    from remlay import Mos
+
+    def row(array, mos):
+        block = Block("mixed", array.ports + ["d", "g"])
+        block.row([("c1", array, array.ports), ("m1", mos, ["d", "g", "vss", "vss"])])
+        block.straps()
+
+    item, short = make(units=(2, 2)), Mos("m", "nfet_01v8", 2.0, 0.5, 4)
+    with pytest.raises(ValueError, match=r"give c1 spare_straps=2 and make m1 at least 15.20 um tall"):
+        row(item, short)
+    row(dataclasses.replace(item, spare_straps=2), dataclasses.replace(short, finger_width_um=24.0))

@@ -275,7 +275,8 @@ class CurrentMirror(Primitive):
         and an eight-finger output, so the output carries four times the reference.
     dummies: dummy fingers at each end of the row (0 to 4).
     reference: net of the reference drain and of every gate.
-    outputs: one net per output drain, as many as ratios after the first.
+    outputs: one net per output drain, as many as ratios after the first and at
+        most 32, whose tracks need 23.5 um fingers.
     source, body: net names of the ports.
     guard: None, or "p" or "n" to draw the guard mark that asks for a ring of that kind.
     """
