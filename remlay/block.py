@@ -201,8 +201,14 @@ class Block:
                                  "to the ports or tie the ring to a port")
         self._plan_spines(probe.ports)
         inside = self._inner_box().grow(RING_CLEARANCE)
-        ring = GuardRing(ring_name, kind, inside.width / 1000, inside.height / 1000,
-                         ring_width_um=ring_width_um, double=double, net=net, outer_net=outer_net)
+        try:
+            ring = GuardRing(ring_name, kind, inside.width / 1000, inside.height / 1000,
+                             ring_width_um=ring_width_um, double=double, net=net, outer_net=outer_net)
+        except ValueError as error:
+            raise ValueError(f"Block {self.name}: a ring 1.5 um clear of the rows would be "
+                             f"{inside.width / 1000:.2f} x {inside.height / 1000:.2f} um inside, which a "
+                             f"GuardRing does not take ({error}); spread the primitives over more rows "
+                             "or split the block") from None
         result = self._views(ring)
         # the ring cell was normalized: its hole starts one ring (or two) in from the origin
         hole_offset = self._hole_offset(ring)

@@ -368,3 +368,13 @@ def test_internal_ring_net_is_refused(connections):
     with pytest.raises(ValueError, match=r"ring net 'n_sub' is not a port of b"):
         block.guard("p", True, "b", outer_net="n_sub")
     assert block._rings == [] and block.drawing.cell.child_cells() == 1
+
+
+def test_ring_too_large_names_the_block():
+    long = Mos("long", "nfet_01v8", 4.0, 20.0, 100)
+    block = Block("b", ["d", "g", "s", "b"])
+    block.row([("m1", long, long.ports)])
+    with pytest.raises(ValueError, match=r"Block b: a ring 1.5 um clear of the rows would be 2072.66 x .* um "
+                                         r"inside, .*allowed range is 1.0 to 2000.0\); spread the primitives"):
+        block.guard("p", False, "b")
+    assert block._rings == []
