@@ -199,8 +199,8 @@ class Block:
                 raise ValueError(f"Block {self.name}: ring net {ring_net!r} is not a port of {self.name}; "
                                  "a ring must be tied to a supply that comes in through a pin, so add it "
                                  "to the ports or tie the ring to a port")
-        self._plan_spines(probe.ports)
-        inside = self._inner_box().grow(RING_CLEARANCE)
+        spines = self._plan_spines(probe.ports)
+        inside = self._inner_box(spines).grow(RING_CLEARANCE)
         try:
             ring = GuardRing(ring_name, kind, inside.width / 1000, inside.height / 1000,
                              ring_width_um=ring_width_um, double=double, net=net, outer_net=outer_net)
@@ -209,6 +209,7 @@ class Block:
                              f"{inside.width / 1000:.2f} x {inside.height / 1000:.2f} um inside, which a "
                              f"GuardRing does not take ({error}); spread the primitives over more rows "
                              "or split the block") from None
+        self._draw_spines(spines)
         result = self._views(ring)
         # the ring cell was normalized: its hole starts one ring (or two) in from the origin
         hole_offset = self._hole_offset(ring)
@@ -225,14 +226,14 @@ class Block:
                                                     else tech.rule("psd.5a"))
         return reach
 
-    def _inner_box(self) -> Box:
-        """The primitives and the spines."""
+    def _inner_box(self, spines=None) -> Box:
+        """The primitives and the spines, drawn or planned."""
         if not self._placed:
             raise ValueError(f"Block {self.name}: nothing is placed yet; call row() first")
         box = self._placed[0].bbox()
         for item in self._placed[1:]:
             box = box.union(item.bbox())
-        for _, spine in self._spines or []:
+        for _, spine in spines or self._spines or []:
             box = box.union(spine)
         return box
 
@@ -241,22 +242,28 @@ class Block:
         used = {net for item in self._placed if item.row == number for net in item.connections}
         return [net for net in self.nets() if net in used]
 
-    def _plan_spines(self, ring_nets) -> None:
+    def _plan_spines(self, ring_nets) -> list[tuple[str, Box]]:
         """A met3 column left of the rows for each net used in several rows, but ring nets."""
         if self._spines is not None:
-            return
+            return self._spines
         rows = self._placed[-1].row + 1
         shared = [net for net in self.nets() if net not in ring_nets
                   and sum(net in self.row_nets(number) for number in range(rows)) > 1]
         bottom = min(item.bbox().y0 for item in self._placed)
         top = max(item.bbox().y1 for item in self._placed)
-        self._spines = []
+        spines = []
         x = -GAP
         for net in reversed(shared):
-            spine = Box(x - SPINE, bottom, x, top)
-            self.drawing.add(tech.MET3, spine)
-            self._spines.insert(0, (net, spine))
+            spines.insert(0, (net, Box(x - SPINE, bottom, x, top)))
             x -= SPINE + SPINE_SPACE
+        return spines
+
+    def _draw_spines(self, spines) -> None:
+        """Spines are drawn only once the call that plans them cannot fail any more."""
+        if self._spines is None:
+            for _, spine in spines:
+                self.drawing.add(tech.MET3, spine)
+            self._spines = spines
 
     # wiring
 
@@ -265,11 +272,11 @@ class Block:
         internal = [net for item in self._placed for net in item.connections if net not in self.ports]
         return self.ports + list(dict.fromkeys(internal))
 
-    def _all_stripes(self) -> list[tuple[str, Box]]:
+    def _all_stripes(self, spines) -> list[tuple[str, Box]]:
         stripes = [stripe for item in self._placed for stripe in item.stripes()]
         for ring, result, dx, dy in self._rings:
             stripes += [(pin.net, pin.box.moved(dx, dy)) for pin in result.drawing._pins]
-        return stripes + list(self._spines or [])
+        return stripes + list(spines)
 
     def straps(self) -> None:
         """Horizontal met4 straps over the shared height of each row, one net after another."""
@@ -283,8 +290,8 @@ class Block:
         if missing:
             raise ValueError(f"Block {self.name}: no primitive reaches port(s) {', '.join(missing)}; "
                              "connect each port to a primitive or drop it from the ports")
-        self._plan_spines(ring_nets)
-        stripes = self._all_stripes()
+        spines = self._plan_spines(ring_nets)
+        stripes = self._all_stripes(spines)
         left = min(box.x0 for _, box in stripes)
         right = max(box.x1 for _, box in stripes)
 
@@ -303,6 +310,7 @@ class Block:
             if len(ys) < len(nets):
                 raise ValueError(self._too_few_straps(number, members, nets, len(ys), top - bottom, used))
             bands.append((nets, ys))
+        self._draw_spines(spines)
 
         labelled = set()
         for nets, ys in bands:

@@ -378,3 +378,26 @@ def test_ring_too_large_names_the_block():
                                          r"inside, .*allowed range is 1.0 to 2000.0\); spread the primitives"):
         block.guard("p", False, "b")
     assert block._rings == []
+
+
+def top_metal3(block) -> kdb.Region:
+    return kdb.Region(block.drawing.cell.shapes(block.drawing.index(tech.MET3.gds)))
+
+
+def test_failed_straps_draw_no_spine():
+    block = Block("stack", ["out", "g1", "g2", "vss"])
+    block.row([("lower", nfet("lower", finger_width_um=8.0), ["n_mid", "g1", "vss", "vss"])])
+    block.row([("upper", nfet("upper", finger_width_um=2.0), ["out", "g2", "n_mid", "vss"])])
+    with pytest.raises(ValueError, match="4 nets of row 1"):
+        block.straps()
+    assert top_metal3(block).is_empty() and block._spines is None
+
+
+def test_failed_guard_draws_no_spine():
+    long = Mos("long", "nfet_01v8", 4.0, 20.0, 100)
+    block = Block("b", ["d", "g", "s", "b"])
+    block.row([("m1", long, long.ports)])
+    block.row([("m2", nfet("m2", finger_width_um=8.0), long.ports)])
+    with pytest.raises(ValueError, match="which a GuardRing does not take"):
+        block.guard("p", False, "b")
+    assert top_metal3(block).is_empty() and block._spines is None
