@@ -69,9 +69,10 @@ Both checks are shown here on the example above, run from the folder where it
 wrote `build/`.
 
 The guard-ring check reads the GDS and requires every guard mark to lie inside
-a closed, contacted tap ring of its kind. `--expect` is the number of marked
-groups that the cell must hold, one for each primitive drawn with `guard`
-unless their marks touch. The mirror and the cascode of the example give two:
+a closed, contacted tap ring of its kind. `--expect` is the least number of
+marked groups that the cell must hold, one for each primitive drawn with
+`guard` unless their marks touch. The mirror and the cascode of the example
+give two:
 
     python3 -m remlay.checks.guard_ring build/gds/current_sink.gds --cell current_sink --expect 2
 
