@@ -6,18 +6,18 @@ its own layout with klayout.db and writes the matching SPICE subcircuit and
 LEF abstract, so the netlist and the layout always agree on every size. Six
 primitives are public, and a ``Block`` places them into a cell of a design::
 
-    from remlay import Mos, DifferentialPair, CurrentMirror, GuardRing, ResistorArray, CapacitorArray, Block
+    from remlay import Mos, DifferentialPair, CurrentMirror, GuardRing, ResistorArray, CapacitorArray, Block, Views, Pin
 
     tail = Mos("tail", "nfet_01v8", 10.0, 0.5, 150, rows=5, source="vss", body="vss")
     tail.write("build")  # build/gds/tail.gds, build/spice/tail.spice, build/lef/tail.lef
 
-``build()`` returns the drawing, the port list and the subcircuit without
+``build()`` returns a ``Views``, which holds the drawing, the port list and the subcircuit, without
 writing anything. ``write(build_dir, generator)`` writes the GDS, SPICE and
 LEF views under ``build_dir/gds``, ``build_dir/spice`` and ``build_dir/lef``.
 The first line of the SPICE and LEF files names the generator, which is
 ``remlay.Mos`` and so on unless another name is given. The cell, the
 subcircuit and the LEF macro all take the primitive's ``name``. What
-``build()`` returns gives sizes in um, as the fields do. Each pin of
+``build()`` returns gives sizes in um, as the fields do. Each ``Pin`` of
 ``drawing.pins`` has its box as ``box_um`` (x0, y0, x1, y1), and
 ``strap_band_um`` is the height range of a ``CapacitorArray``'s port band.
 

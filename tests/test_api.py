@@ -10,9 +10,12 @@ import pytest
 import remlay
 import remlay.primitives
 from conftest import read_written
-from remlay import Block, CapacitorArray, CurrentMirror, DifferentialPair, GuardRing, Mos, ResistorArray
+from remlay import Block, CapacitorArray, CurrentMirror, DifferentialPair, GuardRing, Mos, Pin, ResistorArray, Views
 
-PUBLIC = ["Mos", "DifferentialPair", "CurrentMirror", "GuardRing", "ResistorArray", "CapacitorArray", "Block"]
+PRIMITIVES = ["Mos", "DifferentialPair", "CurrentMirror", "GuardRing", "ResistorArray", "CapacitorArray"]
+# what build() returns and what its drawing lists
+RESULTS = ["Views", "Pin"]
+PUBLIC = PRIMITIVES + ["Block"] + RESULTS
 
 
 def test_top_level_names():
@@ -22,12 +25,12 @@ def test_top_level_names():
 
 
 def test_primitives_package_names():
-    assert remlay.primitives.__all__ == PUBLIC[:-1]
+    assert remlay.primitives.__all__ == PRIMITIVES
     for name in remlay.primitives.__all__:
         assert getattr(remlay.primitives, name) is getattr(remlay, name)
 
 
-@pytest.mark.parametrize("name", PUBLIC)
+@pytest.mark.parametrize("name", PRIMITIVES + ["Block"])
 def test_docstring_gives_units_and_counts(name):
     text = getattr(remlay, name).__doc__
     assert text and len(text.splitlines()) > 3
