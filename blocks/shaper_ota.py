@@ -6,7 +6,8 @@ pfet common-source stages with nfet current sinks make the outputs, and each
 side is compensated by Cc with a nulling resistor Rz. The common mode is
 sensed from the sense pins, which the shaper ties to the outputs, by Rs with
 Cs across it, scaled by 3/4 to leave the common-mode pair's tail some room,
-and compared with 3/8 of vdd from a resistor divider.
+and compared with 3/8 of vdd from a resistor divider. A small pfet pair with its
+gate at 5/8 of vdd takes over the tail current when the inputs rise too high.
 """
 
 from remlay.block import Block
@@ -36,13 +37,19 @@ SENSE_UNITS = (2, 2, 3)  # Rs from each sense pin, and the 3/4 tap to vss
 SENSE_CAP_UM = 12.0  # 0.29 pF across each Rs
 DIVIDER_LENGTH_UM = 49.3  # 0.35 um wide, 50 kohm a unit
 DIVIDER_UNITS = (5, 3)
+# The clamp gate has a divider of its own, 5/8 of vdd. On the reference
+# divider its gate-drain capacitance moved n_vref with the stage-1 outputs and
+# cost 2.6 degrees of common-mode margin.
+CLAMP_DIVIDER_UNITS = (3, 5)
+CLAMP_FINGERS = 8  # 8 um at L 0.5 um, a sixth of a pair side
 
 
 def primitives() -> list[tuple[str, object, list[str]]]:
     """(instance, primitive, nets) of every part, in netlist order."""
-    # The keepers lift the stage-1 outputs by 10 uA each. Without them a
-    # stage whose inputs follow its outputs has a second state with the
-    # outputs near vdd, the input pair off and nothing to pull them back.
+    # The keepers lift the stage-1 outputs by 10 uA each. A stage whose inputs
+    # follow its outputs has a second state with the outputs high and the input
+    # pair off. The keepers alone leave it at ss, 0 C and 1.71 V, where the
+    # loads settle at the keepers' current, so the tail clamp below removes it.
     bias_p = CurrentMirror(f"{NAME}_bias_p", "pfet_01v8", 10.0, 1.0, PFET_BIAS, reference="iref",
                            outputs=("n_vbn", "n_tail", "n_ctail", "n_d1", "n_d2"), source="vdd", body="vdd")
     loads = CurrentMirror(f"{NAME}_loads", "nfet_01v8", 2.5, 1.4, NFET_LOADS, reference="n_vcmfb",
@@ -71,10 +78,23 @@ def primitives() -> list[tuple[str, object, list[str]]]:
                                 plates=(("n_cms", "sense_p"), ("n_cms", "sense_n")), dummy="vss")
     divider = ResistorArray(f"{NAME}_ref", 0.35, DIVIDER_LENGTH_UM, DIVIDER_UNITS,
                             ends=(("vdd", "n_vref"), ("n_vref", "vss")), body="vss")
+    # tail clamp
+    # When the inputs rise above 5/8 of vdd the pair turns off, and the clamp
+    # then steers the tail current into n_d1 and n_d2 as the pair would. The
+    # stage-1 outputs are then pushed up and the outputs come down, so there is
+    # no state in which the loads only balance the keepers. In normal operation
+    # the clamp gate sits 0.2 V above the inputs and the clamp is off.
+    clamp_divider = ResistorArray(f"{NAME}_clamp_ref", 0.35, DIVIDER_LENGTH_UM, CLAMP_DIVIDER_UNITS,
+                                  ends=(("vdd", "n_vclamp"), ("n_vclamp", "vss")), body="vss")
+    clamp_p = Mos(f"{NAME}_clamp_p", INPUT_DEVICE, 8.0, 0.5, CLAMP_FINGERS, drain="n_d1", gate="n_vclamp",
+                  source="n_tail", body="vdd")
+    clamp_n = Mos(f"{NAME}_clamp_n", INPUT_DEVICE, 8.0, 0.5, CLAMP_FINGERS, drain="n_d2", gate="n_vclamp",
+                  source="n_tail", body="vdd")
 
     parts = [("bias_p", bias_p), ("loads", loads), ("cref", cref), ("bias_n", bias_n), ("input", input_pair),
              ("output", output_pair), ("cm", cm_pair), ("cc", miller), ("rz", nulling), ("rs", sense),
-             ("cs", sense_caps), ("ref", divider)]
+             ("cs", sense_caps), ("ref", divider), ("clamp_ref", clamp_divider), ("clamp_p", clamp_p),
+             ("clamp_n", clamp_n)]
     return [(instance, part, part.ports) for instance, part in parts]
 
 
