@@ -35,16 +35,25 @@ Cpa pa 0 {16.5n / 900}
 Efbp fb_p cm pa 0 0.5
 Efbn fb_n cm pa 0 -0.5
 
-* stage 1 around a second OTA, R1 and R2 noisy
+* stage 1 around a second OTA
+* R1 and R2 are the kit's res_high_po, 500 ohm and 4 kohm at tt and 27 C,
+* so that their value and noise follow the resistor corner.
 Iref1 iref1 0 {iref}
-R1p fb_p mid_p 500
+XR1p fb_p mid_p vss sky130_fd_pr__res_high_po_5p73 l=7.545
 C1p mid_p first_inp 30.6p
-R1n fb_n mid_n 500
+XR1n fb_n mid_n vss sky130_fd_pr__res_high_po_5p73 l=7.545
 C1n mid_n first_inn 30.6p
-R2p first_outp first_inn 4k
+XR2p first_outp first_inn vss sky130_fd_pr__res_high_po_5p73 l=69.335
 C2p first_outp first_inn 3.83p
-R2n first_outn first_inp 4k
+XR2n first_outn first_inp vss sky130_fd_pr__res_high_po_5p73 l=69.335
 C2n first_outn first_inp 3.83p
+* The shaper's time-constant trim takes C1 and C2 with the resistor corner,
+* so the noise run holds R1 C1 and R2 C2 at tt. One more unit of each reads
+* the resistor's value at the operating point.
+Vr1 r1_sense 0 1m
+XR1 r1_sense 0 vss sky130_fd_pr__res_high_po_5p73 l=7.545
+Vr2 r2_sense 0 1m
+XR2 r2_sense 0 vss sky130_fd_pr__res_high_po_5p73 l=69.335
 Xfirst first_inp first_inn first_outp first_outn first_outp first_outn iref1 vdd vss shaper_ota
 
 * ideal noiseless stage 2
@@ -72,6 +81,19 @@ echo "en_1mhz_nv = $&en_1mhz"
 echo "en_3mhz_nv = $&en_3mhz"
 echo "en_10mhz_nv = $&en_10mhz"
 
+* C1 and C2 trimmed to the resistors
+op
+let r1_ohm = abs(1m / i(vr1))
+let r2_ohm = abs(1m / i(vr2))
+let c1_farad = 30.6p * 500 / r1_ohm
+let c2_farad = 3.83p * 4k / r2_ohm
+alter c1p = c1_farad
+alter c1n = c1_farad
+alter c2p = c2_farad
+alter c2n = c2_farad
+echo "r1_ohm = $&r1_ohm"
+echo "r2_ohm = $&r2_ohm"
+
 * peak output per ampere of a 4 uA triangle
 tran 0.05n 600n 0 0.1n
 let shaped = v(shaped)
@@ -84,9 +106,13 @@ echo "peak_per_ampere_kohm = $&per_kohm"
 * A stage with under 1 kohm (a working one has about 12) is not shaping,
 * and its noise is not referred to the input.
 if $per_ampere > 1000
-  noise v(shaped) iin dec 20 10k 1g
+  noise v(shaped) iin dec 20 10k 1g 1
   let eni = 1e9 * onoise_total / $per_ampere
   echo "eni_shaper_na = $&eni"
+  * every generator's share, for benches/ota_noise_parts.py
+  let per_ampere_ohm = $per_ampere
+  set filetype=ascii
+  write ota_noise_parts.raw
 else
   echo ota_noise: the peak at the output of stage 2 is under 1 kohm per ampere
 end

@@ -19,9 +19,11 @@ FIGURES = {"ota_swing.sp": ["compression_pct", "compression_diff_pct", "outp_pea
            "ota_supply.sp": ["idd_ma"],
            "ota_offset.sp": ["offset_mv", "vocm_v"]}
 
-# An ideal 200 ohm in place of the kit's res_high_po_5p73 at l = 2.25 um, so
+# Ideal resistors in place of the kit's res_high_po_5p73 at the benches'
+# lengths (200 ohm at 2.25 um, 500 ohm at 7.545 um, 4 kohm at 69.335 um), so
 # that most runs need not load the kit (about 6 s a run).
-SERIES = ".subckt sky130_fd_pr__res_high_po_5p73 r0 r1 sub l=1\nR0 r0 r1 200\n.ends\n"
+SERIES = (".subckt sky130_fd_pr__res_high_po_5p73 r0 r1 sub l=1\n"
+          "R0 r0 r1 {l < 3 ? 200 : (l < 10 ? 500 : 4000)}\n.ends\n")
 BOLTZMANN = 1.380649e-23
 
 # limits proposed for the rows
@@ -93,11 +95,12 @@ def density_hand(frequency, white, colour, corner=3e6, temp=27):
     return 1e9 * math.sqrt(four_kt * (white + colour / (1 + (frequency / corner) ** 2)))
 
 
-def eni_hand(white=1.0, colour=1.0, corner=3e6, temp=27, gain=1e4, gbw=300e6):
+def eni_hand(white=1.0, colour=1.0, corner=3e6, temp=27, gain=1e4, gbw=300e6, terms=("r1", "r2", "ota")):
     """Stage 1 around the stand-in, the ideal PA and stage 2, in the frequency domain.
 
     The differential OTA input is (v_pa Z2 - D Z1) / (Z1 + Z2) plus its noise. R1 acts at the source,
-    R2 as a current across Z2, which is a source of i Z1; both sides add in power.
+    R2 as a current across Z2, which is a source of i Z1; both sides add in power. `terms` picks the
+    noise sources that count.
     """
     four_kt = 4 * BOLTZMANN * (temp + 273.15)
 
@@ -109,8 +112,9 @@ def eni_hand(white=1.0, colour=1.0, corner=3e6, temp=27, gain=1e4, gbw=300e6):
         loop = amplifier / (1 + amplifier * z1 / (z1 + z2))
         second = 8 / (1 + s * 16e3 * 0.956e-12)
         signal = 900 / (1 + s * 16.5e-9) * z2 / (z1 + z2) * loop * second
-        resistors = np.abs(z2 / (z1 + z2)) ** 2 * 2 * four_kt * (500 + np.abs(z1) ** 2 / 4e3)
-        ota = four_kt * (white + colour / (1 + (frequency / corner) ** 2))
+        resistors = np.abs(z2 / (z1 + z2)) ** 2 * 2 * four_kt * (
+            500 * ("r1" in terms) + np.abs(z1) ** 2 / 4e3 * ("r2" in terms))
+        ota = four_kt * (white + colour / (1 + (frequency / corner) ** 2)) * ("ota" in terms)
         return signal, np.abs(loop * second) ** 2 * (resistors + ota)
 
     frequency = np.logspace(4, 9, 100001)
