@@ -15,6 +15,7 @@ GROUPS = [
     ("loads", r"^m\.xfirst\.xloads\.xo(10|21)\."),
     ("pair", r"^m\.xfirst\.xinput\.x(a0|b1)\."),
     ("keepers", r"^m\.xfirst\.xbias_p\.xo(43|54)\."),
+    ("clamp", r"^m\.xfirst\.xclamp_[pn]\."),
     ("ota_rest", r"^\w\.xfirst\."),
 ]
 

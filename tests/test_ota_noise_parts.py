@@ -32,11 +32,12 @@ def raw_text(values: dict[str, float], points: int = 1) -> str:
 
 
 def case(load_thermal=2e-4, load_flicker=1e-4, pair=1.5e-4, r1=3e-4, other=5e-5, total_scale=1.0):
-    """Generators of one load, one pair device, R1 and an outside resistor, with their device totals."""
+    """Generators of one load, one pair device, a clamp, R1 and an outside resistor, with device totals."""
     load = "onoise_total.m.xfirst.xloads.xo10.msky130_fd_pr__nfet_01v8"
     device = "onoise_total.m.xfirst.xinput.xa0.msky130_fd_pr__pfet_01v8_lvt"
+    clamp = "onoise_total.m.xfirst.xclamp_n.xm0.msky130_fd_pr__pfet_01v8_lvt"
     generators = {f"{load}.id": load_thermal, f"{load}.1overf": load_flicker, f"{device}.id": pair,
-                  f"{device}.1overf": 0.0, "onoise_total_r.xr1p.x0.rbody_thermal": r1,
+                  f"{device}.1overf": 0.0, f"{clamp}.id": 2e-5, "onoise_total_r.xr1p.x0.rbody_thermal": r1,
                   "onoise_total_r.xr1p.x0.rbody_1overf": 0.0, "onoise_total_r.xrp.x0.rbody_thermal": other}
     total = math.sqrt(sum(value ** 2 for value in generators.values()))
     values = {"eni": 1.0, "onoise_total": total * total_scale, "per_ampere_ohm": PER_AMPERE,
@@ -56,8 +57,9 @@ def test_groups_split_into_thermal_and_flicker():
     assert figures["eni_loads_flicker_na"] == pytest.approx(nano(1e-4))
     assert figures["eni_pair_thermal_na"] == pytest.approx(nano(1.5e-4))
     assert figures["eni_r1_thermal_na"] == pytest.approx(nano(3e-4))
-    assert figures["eni_first_ota_na"] == pytest.approx(nano(math.sqrt(2e-4 ** 2 + 1e-4 ** 2 + 1.5e-4 ** 2)))
-    assert figures["eni_parts_na"] == pytest.approx(nano(math.sqrt(4e-8 + 1e-8 + 2.25e-8 + 9e-8 + 2.5e-9)))
+    assert figures["eni_clamp_thermal_na"] == pytest.approx(nano(2e-5))
+    assert figures["eni_first_ota_na"] == pytest.approx(nano(math.sqrt(4e-8 + 1e-8 + 2.25e-8 + 4e-10)))
+    assert figures["eni_parts_na"] == pytest.approx(nano(math.sqrt(4e-8 + 1e-8 + 2.25e-8 + 4e-10 + 9e-8 + 2.5e-9)))
     # a group without power prints nothing, and the rest of the bench only counts in the sum
     assert "eni_pair_flicker_na" not in figures and "eni_r1_flicker_na" not in figures
     assert not [name for name in figures if "other" in name]
