@@ -47,7 +47,8 @@ def run(folder: Path, deck: str, cells: str | None = None, vdd=1.8, iref=10e-6, 
     """The deck on the stand-in (or on `cells`), with the stand-in's parameters given by keyword."""
     (folder / "cells.spice").write_text(STANDIN.read_text() if cells is None else cells)
     if kit:
-        head = [f".lib {tech.pdk_root()}/libs.tech/combined/sky130.lib.spice tt"]
+        section = "tt" if kit is True else kit
+        head = [f".lib {tech.pdk_root()}/libs.tech/combined/sky130.lib.spice {section}"]
     else:
         (folder / "series.spice").write_text(SERIES)
         head = [".include series.spice"]
@@ -95,25 +96,28 @@ def density_hand(frequency, white, colour, corner=3e6, temp=27):
     return 1e9 * math.sqrt(four_kt * (white + colour / (1 + (frequency / corner) ** 2)))
 
 
-def eni_hand(white=1.0, colour=1.0, corner=3e6, temp=27, gain=1e4, gbw=300e6, terms=("r1", "r2", "ota")):
+def eni_hand(white=1.0, colour=1.0, corner=3e6, temp=27, gain=1e4, gbw=300e6, terms=("r1", "r2", "ota"),
+             r1=500.0, r2=4e3):
     """Stage 1 around the stand-in, the ideal PA and stage 2, in the frequency domain.
 
     The differential OTA input is (v_pa Z2 - D Z1) / (Z1 + Z2) plus its noise. R1 acts at the source,
     R2 as a current across Z2, which is a source of i Z1; both sides add in power. `terms` picks the
-    noise sources that count.
+    noise sources that count. C1 and C2 follow R1 and R2 so that R1 C1 and R2 C2 stay as at 500 ohm and
+    4 kohm, as the bench trims them.
     """
+    c1, c2 = 30.6e-12 * 500 / r1, 3.83e-12 * 4e3 / r2
     four_kt = 4 * BOLTZMANN * (temp + 273.15)
 
     def responses(frequency):
         s = 2j * np.pi * frequency
         amplifier = gain / (1 + s * gain / (2 * np.pi * gbw))
-        z1 = 500 + 1 / (s * 30.6e-12)
-        z2 = 4e3 / (1 + s * 4e3 * 3.83e-12)
+        z1 = r1 + 1 / (s * c1)
+        z2 = r2 / (1 + s * r2 * c2)
         loop = amplifier / (1 + amplifier * z1 / (z1 + z2))
         second = 8 / (1 + s * 16e3 * 0.956e-12)
         signal = 900 / (1 + s * 16.5e-9) * z2 / (z1 + z2) * loop * second
         resistors = np.abs(z2 / (z1 + z2)) ** 2 * 2 * four_kt * (
-            500 * ("r1" in terms) + np.abs(z1) ** 2 / 4e3 * ("r2" in terms))
+            r1 * ("r1" in terms) + np.abs(z1) ** 2 / r2 * ("r2" in terms))
         ota = four_kt * (white + colour / (1 + (frequency / corner) ** 2)) * ("ota" in terms)
         return signal, np.abs(loop * second) ** 2 * (resistors + ota)
 
@@ -207,6 +211,18 @@ def test_eni_matches_hand(tmp_path):
     eni, peak = eni_hand(1e3, 2e3)
     assert values["peak_per_ampere_kohm"] == pytest.approx(peak / 1e3, rel=1e-3), log[-2000:]
     assert values["eni_shaper_na"] == pytest.approx(eni, rel=5e-3)
+
+
+# The kit's section hh has the resistors and capacitors high, as ss_hot. R1 and
+# R2 follow it, and the bench trims C1 and C2 to hold their time constants.
+def test_eni_follows_the_resistor_corner(tmp_path):
+    values, log = run(tmp_path, "ota_noise.sp", kit="hh", temp=85)
+    r1, r2 = values["r1_ohm"], values["r2_ohm"]
+    assert 1.1 < r1 / 500 < 1.25 and r2 / r1 == pytest.approx(8, rel=0.01), log[-2000:]
+    eni, peak = eni_hand(temp=85, r1=r1, r2=r2)
+    assert values["peak_per_ampere_kohm"] == pytest.approx(peak / 1e3, rel=2e-3)
+    assert values["eni_shaper_na"] == pytest.approx(eni, rel=5e-3)
+    assert values["eni_shaper_na"] > 1.05 * eni_hand(temp=85)[0]
 
 
 def test_noise_just_past_the_limits(tmp_path):
