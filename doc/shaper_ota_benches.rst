@@ -86,7 +86,14 @@ current. An ideal, noiseless PA turns the input current into a differential
 voltage with 900 ohm and the detector pole (900 ohm parallel to 18.3 pF,
 16.5 ns). Stage 1 is built around a second OTA with its own ``iref``: R1 =
 500 ohm in series with C1 = 30.6 pF per side, and R2 = 4 kohm parallel to
-C2 = 3.83 pF. R1 and R2 are noisy. Stage 2 is ideal and noiseless. Each R3
+C2 = 3.83 pF. R1 and R2 are the kit's ``res_high_po_5p73`` (l = 7.545 and
+69.335 um, 500 and 4000 ohm at tt and 27 C), so their value and noise
+follow the resistor corner and the temperature. The shaper's time-constant
+trim moves C1 and C2 with the resistors, so the bench does the same: an
+operating point reads one more unit of each resistor (printed as
+``r1_ohm`` and ``r2_ohm``), and C1 and C2 are altered to hold R1 C1 and
+R2 C2 at their tt values before the transient and the noise run. The
+capacitors are otherwise ideal. Stage 2 is ideal and noiseless. Each R3
 ends in a virtual ground held at vdd/2, and the difference of the two
 currents flows into R4 parallel to C4, which is stage 2's output with gain
 R4/R3. A transient of the 4 uA triangle (1 ns rise, 450 ns fall) gives the
@@ -94,6 +101,20 @@ peak output per ampere. A ``.noise`` run from 10 kHz to 1 GHz at 20 points a
 decade gives the integrated output noise, and the ENI is the ratio. A peak
 under 1 kohm per ampere (a working stage gives about 12) means the stage is
 not shaping, and the ENI is then not printed.
+
+The noise run keeps every generator's integrated output noise
+(``pts_per_summary`` of 1) and writes them to ``ota_noise_parts.raw`` in the
+run's folder. The bench's ``post`` script ``benches/ota_noise_parts.py``
+adds them in power by device group and by kind, and divides by the peak
+per ampere. Flicker is ngspice's ``1overf`` term. Every other term of a
+transistor (channel, series and body resistances, gate current) counts as
+thermal, and so does a resistor's. The groups are R1, R2, the stage-1 loads,
+the input pair, the keepers, the tail clamp and the rest of the first OTA.
+Devices outside stage 1 (stage 2's OTA, the series resistors and the pad
+load) reach ``v(shaped)`` with nothing and count only in the sum. The script
+prints nothing and fails when the file is missing or garbled, when it holds
+no generator, or when the parts miss ngspice's total by more than 0.1 % in
+power.
 
 +---------------------------+--------+------------------------------------------------+
 | Figure                    | Unit   | Meaning                                        |
@@ -108,6 +129,18 @@ not shaping, and the ENI is then not printed.
 +---------------------------+--------+------------------------------------------------+
 | ``eni_shaper_na``         | nA     | stage 1 (R1, R2 and the OTA) as channel ENI    |
 +---------------------------+--------+------------------------------------------------+
+| ``r1_ohm``, ``r2_ohm``    | ohm    | R1 and R2 at the corner                        |
++---------------------------+--------+------------------------------------------------+
+| ``eni_GROUP_KIND_na``     | nA     | one group's share of the ENI, both sides;      |
+|                           |        | GROUP is r1, r2, loads, pair, keepers, clamp   |
+|                           |        | or ota_rest, KIND is thermal or flicker; a     |
+|                           |        | share without power is not printed             |
++---------------------------+--------+------------------------------------------------+
+| ``eni_first_ota_na``      | nA     | the first OTA's share, all its groups          |
++---------------------------+--------+------------------------------------------------+
+| ``eni_parts_na``          | nA     | every generator of the bench, which equals     |
+|                           |        | ``eni_shaper_na``                              |
++---------------------------+--------+------------------------------------------------+
 
 The stand-in's input noise is a resistor in series with ``inp`` (white) and
 a second resistor shunted by a capacitor with a pole at 3 MHz, added through
@@ -120,13 +153,25 @@ the tests. The OTA input sees (v_pa Z2 - D Z1) / (Z1 + Z2) plus its noise. R1
 acts at the source, and R2 is a current across Z2, which acts as a source of
 i Z1. Both sides add in power. The peak comes from the FFT of the triangle.
 The model gives 12.08 kohm per ampere, so 80 uA would give 0.97 V, near the
-1.0 V of the budget's full scale. With a negligible OTA noise it gives 36.73,
-40.13 and 35.04 nA at 27, 85 and 0 C, and the bench prints 36.72, 40.11 and
-35.03 nA at tt, ss_hot and ff_cold (D1).
+1.0 V of the budget's full scale. With a negligible OTA noise and R1 and R2
+at 500 ohm and 4 kohm it gives 36.73, 40.13 and 35.04 nA at 27, 85 and 0 C,
+and the bench printed 36.72, 40.11 and 35.03 nA at tt, ss_hot and ff_cold
+(D1, with the ideal R1 and R2 that the bench had then). With the kit's
+resistors at their high corner and 85 C (the kit's section ``hh``), the
+bench reads 585.4 ohm and 4.704 kohm and prints 43.36 nA, and the model
+gives 43.41 nA for those values with C1 and C2 trimmed (D2). The resistor
+term is then 35.0 nA for R1 and 25.6 nA for R2 by the model.
+
+On the stand-in with 1 and 2 kohm of input noise at 27 C, the breakdown
+gives 29.58 nA for R1, 21.71 nA for R2 and 42.89 nA for the OTA, and the
+model 29.62, 21.73 and 42.94 nA. Its parts add to 56.444 nA, the bench's
+own figure (D2). On the OTA itself the parts were checked once against a
+second simulation (Shaper OTA, section Noise).
 
 Stage 1's passives alone therefore exceed the budget line for "shaper, R1
-and first OTA" (35 nA at ss_hot). With an ideal OTA, R1 gives 30.8 nA at
-27 C and 33.7 nA at 85 C, and R2 gives 21.8 and 23.8 nA. R2's noise
+and first OTA" (35 nA at ss_hot). With an ideal OTA and R1 and R2 at their
+tt values, R1 gives 30.8 nA at 27 C and 33.7 nA at 85 C, and R2 gives 21.8
+and 23.8 nA. R2's noise
 current reaches the output as i R2 below the R2C2 corner, also where the CR
 part has already cut the signal, and the budget has no line for it. Every nV/rtHz of white OTA noise
 adds 9.25 nA in quadrature, since the OTA's noise gain rises to
@@ -136,8 +181,9 @@ from the whole budget rather than from its line. The other terms add to
 leaves the design margin of 102 nA at ss_hot, and the row's limit is 68 nA.
 The budget's 35 nA stays as a stretch row, and a test holds it as a listed
 miss. At 85 C, R1 and R2 leave room for 5.9 nV/rtHz of white OTA noise, which
-is the stretch limit of the three density rows. The bench's R1 and R2 are
-ideal, so they follow the temperature but not the resistor corner.
+is the stretch limit of the three density rows. These limits were derived
+with R1 and R2 at their tt values. At the high resistor corner R1 and R2
+give 43.8 nA.
 
 Supply
 ------
@@ -194,9 +240,11 @@ D1
   (``schematic = "tests/cases/ota_dc_standin.spice"``), with the kit's
   ``res_high_po``.
 D2
-  ``python3 -m pytest tests/test_ota_dc_benches.py``, which runs the decks by
-  hand on the stand-in with an ideal 200 ohm in place of the kit resistor
-  (one case uses the kit's).
+  ``python3 -m pytest tests/test_ota_dc_benches.py tests/test_ota_noise_parts.py``,
+  which runs the decks by hand on the stand-in with ideal resistors in place
+  of the kit's (200 ohm, 500 ohm and 4 kohm at the benches' three lengths),
+  and the breakdown script on the noise bench's file. Two cases use the
+  kit's resistors.
 
 Loop gain
 ---------
@@ -439,7 +487,9 @@ peak-to-peak swing of either output over the same microsecond. The bench
 ``ota_recovery`` (``benches/ota_recovery.sp``) starts with the supplies up
 and with the outputs and inputs held at vdd while the operating point is
 solved, which is the state where a pfet input pair is off, and then
-releases them. It prints ``recovery_cm_error_mv`` over the same window.
+releases them. It prints ``recovery_cm_error_mv`` over the same window. A
+second row holds the recovery at ss, 0 C and 1.71 V, where the OTA once
+kept a second state (Shaper OTA, section The high state).
 
 On the stand-in of the offset benches, whose output common mode is vdd/2
 plus a set shift, both errors equal the shift within 0.5 mV and the ripple

@@ -109,7 +109,7 @@ no package that is not served, so none is replaced.
 | `remlay/` | `tech.py` (layers and rule values with their kit rule names), `geometry.py`, `route.py`, `views.py`, `block.py`, `primitives/`, `checks/` |
 | `blocks/` | the cells of the channel, and `blocks.build`, which writes every view |
 | `benches/` | ngspice decks run by `signoff` |
-| `signoff/` | the configurations (`channel_hg50.toml` for the channel, `primitives.toml` for the library's own cells), the copy of the locked limits, and `pending` |
+| `signoff/` | the configurations (`channel_hg50.toml` for the channel, `primitives.toml` for the library's own cells, `crossings.toml` for runs at the crossings of the operating range outside CI), the copy of the locked limits, and `pending` |
 | `tests/` | pytest; `tests/cases/` holds inputs we write (among them the primitive cells that `primitives.toml` signs off), `tests/faults/` the planted faults |
 | `views/` | committed SPICE and LEF views, checked against the build by `signoff` |
 | `doc/` | design notes and `design_review.rst` |
