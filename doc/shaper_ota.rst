@@ -74,9 +74,10 @@ common-mode loop alone sets the level. In normal operation the clamp gate
 sits 0.2 V above the inputs, and the clamp carries 0.59 uA a side at tt
 (0.3 % of a pair side).
 
-We checked the states with a scratch DC sweep of stage 1 opened in its
-common mode: the input common mode is forced, the differential loop is
-closed through the inputs, and the output common mode is read. Stage 1
+We checked the states with scratch DC sweeps of stage 1 opened in its
+common mode, on the netlists of commits 280f89e and 22533af: the input
+common mode is forced in steps of 10 mV, the differential loop is closed
+through the inputs, and the output common mode is read. Stage 1
 rests where the two are equal. Before the clamp, ss at 0 C had three such
 points (0.841 V, an unstable one at 1.280 V, and the high state at
 1.311 V), and ss_hot came within 61 mV of a second one. With the clamp
@@ -143,9 +144,9 @@ and 252.6 MHz at ss_hot. We took 8.
 
 Stronger keepers were not tried. Each keeper's current also flows in a
 load, and the loads are the largest noise term of the OTA (section Noise),
-while the clamp carries almost nothing in normal operation. The clamp adds
-0.2 nA in quadrature to the ENI at ss_hot (73.98 to 74.15 nA in the noise
-bench) and 0.4 % to the input noise at 1 MHz (8.728 to 8.763 nV/rtHz).
+while the clamp carries almost nothing in normal operation. The clamp
+raises the ENI at ss_hot from 73.98 to 74.15 nA in the noise bench (0.2 %)
+and the input noise at 1 MHz from 8.728 to 8.763 nV/rtHz (0.4 %).
 
 The bench ``ota_recovery`` starts stage 1 from the high state at every
 corner, and the row ``shaper_ota_recovery_level_ss_cold`` holds it at ss,
