@@ -154,7 +154,12 @@ run. The change is also seen in Rf1 by hand. Its body (93 % of Rf1) has
 tc1 = 0.514e-3/K and tc2 = 1.22e-6/K2 from 30 C, and its heads have none, so
 Rf1 should rise by a factor 1.0312 from 27 to 85 C and fall by 0.9881 from
 27 to 0 C. The bench reads 566.61 and 584.53 ohm at ss (1.0316) and 428.41
-and 423.25 ohm at ff (0.9880).
+and 423.25 ohm at ff (0.9880). As a second check, the deck of the ss_hot run
+at 21.8 pF was run again with its ``.temp`` line set to 27 (``ngspice -b
+run.sp`` in a copy of that run's folder, with its ``.spiceinit``). Its
+figures at the corner, 566.61 ohm for Rf1 and 49.98 ohm at code 12, equal
+the search figures of the 85 C run to the last printed digit, although its
+trim bits stay at the corner's 1.71 V.
 
 The figures below are from ``signoff sim signoff/channel_hg50.toml feedback
 --at cin=16.9p,21.8p -j 2`` on the extracted cell (capacitance only), commit
