@@ -43,7 +43,7 @@ op
 let const.level[0] = v(high)
 
 * search at room temperature and nominal supply
-option temp = 27
+option temp = $&searchtemp
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let rest = $code
   foreach bit 0 1 2 3
