@@ -163,7 +163,7 @@ trim bits stay at the corner's 1.71 V.
 
 The figures below are from ``signoff sim signoff/channel_hg50.toml feedback
 --at cin=16.9p,21.8p -j 2`` on the extracted cell (capacitance only), commit
-bd85f50. Each run takes 0.5 to 0.6 s of ngspice CPU, against 0.4 s for the
+bd85f50, and the same again at commit 9bebda8. Each run takes 0.5 to 0.6 s of ngspice CPU, against 0.4 s for the
 bench before the search moved to 27 C (each deck run again with ``/usr/bin/time
 ngspice -b run.sp`` in a copy of its folder).
 
