@@ -356,8 +356,9 @@ Cg keeps its 25 fixed units and its step of two units. Before the search
 moved to 27 C the bench searched at the corner's own temperature, and ss_hot
 needed code 14 with one code of margin at 19 pF (``signoff sim
 signoff/channel_hg50.toml feedback --schematic --corner ss_hot --at cin=19p
--j 1`` on commit 280f89e). At 27 C Rf1 is 3.2 % lower and ss_hot needs 1.3
-codes less, which puts the range nearly in the middle of the trim. One unit
+-j 1`` on commit 280f89e). At 27 C Rf1 is 3.2 % lower, so ss_hot needs 1.1
+codes less (12.69 against 13.79 at 16.9 pF) and ff_cold 0.3 more, which puts
+the range nearly in the middle of the trim. One unit
 more or less in the fixed part moves every position by half a code and would
 leave 0.31 or 0.54 codes at one end instead of 0.81. A larger step would
 widen the margin but make the quantisation coarser, and at ff_cold, where k
@@ -384,9 +385,10 @@ The row is open in the pending list.
 No Cg can meet the row with four bits. For every corner to pass, Rin at 27 C
 must lie between 48.5/0.9880 = 49.09 ohm (ff_cold at 0 C) and
 51.5/1.0316 = 49.92 ohm (ss_hot at 85 C). A search aimed at the middle of
-that window (49.5 ohm) would need steps of 1.7 % or less, so about 24 codes
-to span the corners and the Cin range with two codes to spare, which is five
-bits. The other way out is an Rf1 with a smaller temperature coefficient.
+that window (49.5 ohm) would need steps of 1.7 % of Rin or less, which is
+0.146 in k at ff_cold, where k is lowest. The corners and the Cin range span
+10.15 codes of 1/3, or 3.38 in k, so the trim would need about 27 codes with
+two to spare at each end, which is five bits. The other way out is an Rf1 with a smaller temperature coefficient.
 The kit's res_xhigh_po body has tc1 = -2.47e-3/K at tt, so about 17 % of Rf1
 made of it would cancel the first-order drift of res_high_po. Either change
 is outside the feedback cell's present pins and primitives.
