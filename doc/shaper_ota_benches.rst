@@ -175,15 +175,13 @@ and 23.8 nA. R2's noise
 current reaches the output as i R2 below the R2C2 corner, also where the CR
 part has already cut the signal, and the budget has no line for it. Every nV/rtHz of white OTA noise
 adds 9.25 nA in quadrature, since the OTA's noise gain rises to
-1 + C1/C2 = 9 in the band. The row ``shaper_ota_eni`` is therefore derived
-from the whole budget rather than from its line. The other terms add to
-75.5 nA, so stage 1 may take sqrt(102^2 - 75.5^2) = 68.6 nA before the sum
-leaves the design margin of 102 nA at ss_hot, and the row's limit is 68 nA.
-The budget's 35 nA stays as a stretch row, and a test holds it as a listed
-miss. At 85 C, R1 and R2 leave room for 5.9 nV/rtHz of white OTA noise, which
-is the stretch limit of the three density rows. These limits were derived
-with R1 and R2 at their tt values. At the high resistor corner R1 and R2
-give 43.8 nA.
+1 + C1/C2 = 9 in the band. The row ``shaper_ota_eni`` holds stage 1 to its
+share of the budget, 40 nA at ss_hot (architecture, section Shaper), which
+R1 and R2 of 500 ohm and 4 kohm already fill. The first schematic's bench
+took a limit of 68 nA derived from the rest of the budget, and the row
+was later set to the share, so the stand-in tests hold 40 nA. The budget's
+35 nA line stays as a listed miss of the passives alone. At the high
+resistor corner R1 and R2 give 43.8 nA.
 
 Supply
 ------

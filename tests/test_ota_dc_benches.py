@@ -32,7 +32,8 @@ IDD_TT_MA = 4.0
 IDD_FF_COLD_MA = 4.4
 OFFSET_MV = 3.0
 VOCM_V = (0.83, 0.97)
-ENI_NA = 68.0
+ENI_NA = 40.0
+# white OTA noise that R1 and R2 leave room for at 85 C under the first schematic's 68 nA
 EN_NV = 5.9
 
 
@@ -232,7 +233,19 @@ def test_noise_just_past_the_limits(tmp_path):
     for name in ("en_1mhz_nv", "en_3mhz_nv", "en_10mhz_nv"):
         assert EN_NV < values[name] < 1.02 * EN_NV, log[-2000:]
     assert values["eni_shaper_na"] == pytest.approx(eni_hand(white, 1, temp=85)[0], rel=5e-3)
-    assert ENI_NA < values["eni_shaper_na"] < 1.01 * ENI_NA
+
+
+@pytest.mark.parametrize("target, past", [(0.99 * ENI_NA, False), (1.01 * ENI_NA, True)])
+def test_eni_either_side_of_the_row(tmp_path, target, past):
+    # nearly white noise, sized by hand so that stage 1 lands 1 % inside or past the row at 27 C; the
+    # stand-in's flicker resistor cannot be zero, so it is made negligible
+    colour = 1e-6
+    resistors = eni_hand(0, 0, terms=("r1", "r2"))[0]
+    unit = eni_hand(1, 0, terms=("ota",))[0]
+    white = (target ** 2 - resistors ** 2) / unit ** 2
+    values, log = run(tmp_path, "ota_noise.sp", white=white, colour=colour)
+    assert values["eni_shaper_na"] == pytest.approx(target, rel=5e-3), log[-2000:]
+    assert (values["eni_shaper_na"] > ENI_NA) is past
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: R1 and R2 of stage 1 alone give 36.7 nA at 27 C and "
