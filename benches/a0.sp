@@ -56,6 +56,35 @@ alter vvn dc = $xb
 op
 let held = i(vdin) + i(vdvn)
 set fb = "$&held"
+
+* The held current falls as the input rises. Where it is already negative
+* at the lower start point, the crossing lies below both points, and there
+* the pfets are nearly off and the held current so curved that the secant
+* leaps far past the lower bound (ss at 0 C and 1.71 V, with the crossing
+* near 0.86 V). Both points then move down by 0.2 V, three times at most.
+set moves = 0
+while $moves < 3
+  let fa = $fa
+  if fa < 0
+    let lower = $xa - 0.2
+    let upper = $xb - 0.2
+    let moves = $moves + 1
+    set xa = "$&lower"
+    set xb = "$&upper"
+    set moves = "$&moves"
+    alter vvn dc = $xa
+    op
+    let held = i(vdin) + i(vdvn)
+    set fa = "$&held"
+    alter vvn dc = $xb
+    op
+    let held = i(vdin) + i(vdvn)
+    set fb = "$&held"
+  else
+    break
+  end
+end
+
 set found = 0
 set steps = 0
 while $steps < $most_steps

@@ -18,14 +18,16 @@ def cells_text() -> str:
     return "\n".join(path.read_text() for path in CELLS)
 
 
-def run(folder: Path, deck_text: str | None = None, cells: str | None = None):
+def run(folder: Path, deck_text: str | None = None, cells: str | None = None, section="tt", temp=27, vdd=1.8,
+        iref=1e-05):
     (folder / "cells.spice").write_text(cells if cells is not None else cells_text())
     deck = DECK
     if deck_text is not None:
         deck = folder / "a0_changed.sp"
         deck.write_text(deck_text)
-    head = [f".lib {tech.pdk_root()}/libs.tech/combined/sky130.lib.spice tt", ".temp 27", ".include cells.spice"]
-    return run_bench(folder, deck, head, [".param vdd=1.8", ".param iref=1e-05"])
+    head = [f".lib {tech.pdk_root()}/libs.tech/combined/sky130.lib.spice {section}", f".temp {temp}",
+            ".include cells.spice"]
+    return run_bench(folder, deck, head, [f".param vdd={vdd}", f".param iref={iref}"])
 
 
 def with_search(lowest: float = 0.5, highest: float = 1.6, most_steps: int = 12) -> str:
@@ -86,6 +88,25 @@ def test_step_count_just_past_the_limit(tmp_path, nominal, fewer, found):
     assert bool(set(FIGURES) & set(values)) == found
 
 
+def test_crossing_found_at_the_cold_slow_crossing(tmp_path):
+    # ss at 0 C and 1.71 V (crossings configuration): the pfets are off at both start points, where the
+    # held current is flat, and the plan puts the crossing near 0.86 V
+    values, log, _ = run(tmp_path, section="ss", temp=0, vdd=1.71, iref=9e-06)
+    assert set(FIGURES) <= set(values), log[-1500:]
+    assert 0.7 < values["vcm_v"] < 1.0 and values["tail_v"] > 0
+
+
+@pytest.mark.parametrize("moves, found", [(0, False), (1, True)])
+def test_start_moves_just_past_the_limit(tmp_path, moves, found):
+    # one move of 0.2 V brings the start points round the cold slow crossing
+    text = DECK.read_text()
+    assert text.count("while $moves < 3") == 1
+    values, log, _ = run(tmp_path, text.replace("while $moves < 3", f"while $moves < {moves}"), section="ss",
+                         temp=0, vdd=1.71, iref=9e-06)
+    assert ("no crossing found" not in log) == found
+    assert bool(set(FIGURES) & set(values)) == found
+
+
 def test_unequal_inverters_in_both_orders(tmp_path, nominal):
     found = []
     for device in ("XA0", "XB1"):
@@ -109,6 +130,6 @@ def test_missing_cell_fails(tmp_path):
 
 def test_garbled_measure_fails(tmp_path):
     text = DECK.read_text()
-    assert text.count("let held = i(vdin) + i(vdvn)") == 3
+    assert text.count("let held = i(vdin) + i(vdvn)") == 5
     values, _, _ = run(tmp_path, text.replace("let held = i(vdin) + i(vdvn)", "let held = i(vdin) + i(vdvnn)"))
     assert not set(FIGURES) & set(values)
