@@ -243,6 +243,43 @@ or common to both inverters. So the capacitance-only extraction cannot show
 a layout effect in this bench, and the run with wiring resistance below is
 the one that does.
 
+At the crossings
+----------------
+
+The configuration ``signoff/crossings.toml`` adds the four crossings of the
+operating range to the locked corners (architecture, section Corners and
+mismatch). The bench was run there once outside CI, on the extraction with
+capacitance only (S9: ``signoff sim signoff/crossings.toml a0 --corner
+ss_cold,ff_hot,ss_passives_low,ff_passives_high -j 2`` in the working tree
+of the a0 search fix that followed commit 0194cd8).
+
++------------------------+---------+-----------+------------+-------+-------+--------+
+| Crossing               | vcm (V) | tail (V)  | itail (mA) | en 1M | en 3M | en 10M |
++========================+=========+===========+============+=======+=======+========+
+| ss, 0 C, 1.71 V        | 0.884   | 0.198     | 3.98       | 1.520 | 1.074 | 0.819  |
++------------------------+---------+-----------+------------+-------+-------+--------+
+| ff, 85 C, 1.71 V       | 1.257   | 0.611     | 5.44       | 1.775 | 1.264 | 0.974  |
++------------------------+---------+-----------+------------+-------+-------+--------+
+| ss_hot, passives low   | 1.077   | 0.408     | 4.29       | 1.689 | 1.233 | 0.982  |
++------------------------+---------+-----------+------------+-------+-------+--------+
+| ff_cold, passives high | 1.238   | 0.559     | 5.36       | 1.671 | 1.139 | 0.819  |
++------------------------+---------+-----------+------------+-------+-------+--------+
+
+The tail row holds at every crossing, with 0.198 V at ss, 0 C. The passives
+do not reach this bench, so the passive crossings repeat ss_hot and ff_cold.
+
+The first run at ss, 0 C printed nothing. The search starts at 1.0 and
+1.2 V, and there both points lie above the crossing, where the pfets are
+nearly off and the held current bends so sharply that the first secant step
+landed at -0.02 V, outside the search's bounds. The bench now moves both
+start points down by 0.2 V while the held current at the lower one is
+negative, three times at most. At the locked corners the held current at
+1.0 V is positive, so their search is unchanged. The test
+``test_crossing_found_at_the_cold_slow_crossing`` runs the schematic views
+at that crossing (0.884 V, tail 0.198 V), and
+``test_start_moves_just_past_the_limit`` shows that one move is needed
+there.
+
 Extracted netlist with wiring resistance
 ----------------------------------------
 
