@@ -250,8 +250,7 @@ The configuration ``signoff/crossings.toml`` adds the four crossings of the
 operating range to the locked corners (architecture, section Corners and
 mismatch). The bench was run there once outside CI, on the extraction with
 capacitance only (S9: ``signoff sim signoff/crossings.toml a0 --corner
-ss_cold,ff_hot,ss_passives_low,ff_passives_high -j 2`` in the working tree
-of the a0 search fix that followed commit 0194cd8).
+ss_cold,ff_hot,ss_passives_low,ff_passives_high -j 2`` at commit be0fb2a).
 
 +------------------------+---------+-----------+------------+-------+-------+--------+
 | Crossing               | vcm (V) | tail (V)  | itail (mA) | en 1M | en 3M | en 10M |
