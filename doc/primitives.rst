@@ -529,10 +529,14 @@ GuardRing
 ``GuardRing`` is a closed tap ring around a rectangular hole. A ``"p"`` ring
 is tap under psdm in the substrate. An ``"n"`` ring is tap under nsdm in an
 n well that is itself a ring, so the hole keeps the well of whatever sits in
-it. Every side is filled with licon and mcon arrays at their minimum pitch
-(one line along a 0.5 um ring, several across a wider one), and li1, met1,
-met2 and met3 cover the whole ring with vias between them. Every side is a
-met3 pin. With ``double=True`` a ring of the
+it. The ring is filled with licon, mcon, via and via2 arrays at their
+minimum pitch (one line along a 0.5 um ring, several across a wider one), and
+li1, met1, met2 and met3 cover the whole ring. Each cut layer lies on one grid
+for the whole ring, so the columns of the left and right sides run on through
+the corners into the top and bottom sides, and no two cuts come closer than
+their spacing rule there. Every cut keeps the larger, one-direction enclosure
+on all four sides, because a cut in a corner has the ring's edge on two
+sides. Every side is a met3 pin. With ``double=True`` a ring of the
 other kind is drawn outside the first, far enough out to keep the well,
 implant and met3 spacings between the two. The subcircuit holds no devices
 and has the ring nets as its ports (``net``, then ``outer_net`` for a double

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from remlay import tech, views
 from remlay.geometry import Box, Drawing, cut_positions, nm, snap
 from remlay.primitives.base import Primitive, Views, need_bool, need_choice, need_number
-from remlay.route import via
+from remlay.route import CUTS as VIAS
 
 CONTACT = tech.rule("licon.3")
 CONTACT_SPACE = tech.rule("licon.2")
@@ -21,10 +21,49 @@ RAIL = {"p": "vss", "n": "vdd"}  # default net of a ring of each kind
 WIDE_MET3_SPACE = max(tech.rule("m3.3cd"), tech.rule("met3.3d"))
 
 
+def via_margin(name: str) -> int:
+    """Metal around a via on every side, the larger of both metals' enclosures."""
+    cut = VIAS[name]
+    return max(cut.lower_min, cut.lower_end, cut.upper_min, cut.upper_end)
+
+
+# The one-direction enclosures apply on every side, since a cut in a corner of
+# the ring has the ring's outer edge on two sides.
+CUTS = {
+    "licon1": (tech.LICON, CONTACT, CONTACT_SPACE, TAP_END),
+    "mcon": (tech.MCON, MCON, MCON_SPACE, MET1_END),
+    "via": (tech.VIA1, VIAS["via"].size, VIAS["via"].space, via_margin("via")),
+    "via2": (tech.VIA2, VIAS["via2"].size, VIAS["via2"].space, via_margin("via2")),
+}
+
+
 def frame(outer: Box, inner: Box) -> list[Box]:
     """Four boxes that cover outer less inner."""
     return [Box(outer.x0, outer.y0, outer.x1, inner.y0), Box(outer.x0, inner.y1, outer.x1, outer.y1),
             Box(outer.x0, inner.y0, inner.x0, inner.y1), Box(inner.x1, inner.y0, outer.x1, inner.y1)]
+
+
+def ring_cuts(outer: Box, hole: Box, size: int, space: int, margin: int) -> list[Box]:
+    """Cuts of one layer over the ring between outer and hole, all on one grid.
+
+    The columns of the left and right sides run through the top and bottom sides,
+    and the rows of the top and bottom sides through the left and right sides, so
+    no two cuts are closer than `space`, at the corners too.
+    """
+    def axis(outer_low: int, hole_low: int, hole_high: int, outer_high: int) -> tuple[list[int], list[int]]:
+        low = cut_positions(outer_low, hole_low, size, space, margin)
+        high = cut_positions(hole_high, outer_high, size, space, margin)
+        if not low or not high:
+            raise ValueError(f"no cut of {size} nm fits across a ring {hole_low - outer_low} nm wide "
+                             f"with {margin} nm of metal around it; widen the ring")
+        between = cut_positions(low[-1] + size + space, high[0] - space, size, space, 0)
+        return low + high, between
+
+    side_x, between_x = axis(outer.x0, hole.x0, hole.x1, outer.x1)
+    side_y, between_y = axis(outer.y0, hole.y0, hole.y1, outer.y1)
+    places = [(x, y) for x in side_x for y in sorted(side_y + between_y)]
+    places += [(x, y) for x in between_x for y in side_y]
+    return [Box(x, y, x + size, y + size) for x, y in places]
 
 
 def ring(drawing: Drawing, hole: Box, width: int, kind: str, net: str, labels: bool) -> Box:
@@ -40,23 +79,16 @@ def ring(drawing: Drawing, hole: Box, width: int, kind: str, net: str, labels: b
         for side in frame(outer.grow(WELL_TAP), hole.grow(-WELL_TAP)):
             drawing.add(tech.NWELL, side)
 
-    # contacts over the whole of each side
-    # A wide ring is contacted across its width, so the tap next to the hole is
-    # never more than a contact pitch from a contact.
     for side in sides:
-        along_x = side.width >= side.height
-        start, stop = (side.x0, side.x1) if along_x else (side.y0, side.y1)
-        low, high = (side.y0, side.y1) if along_x else (side.x0, side.x1)
-        for cut, size, space, margin in ((tech.LICON, CONTACT, CONTACT_SPACE, TAP_END),
-                                         (tech.MCON, MCON, MCON_SPACE, MET1_END)):
-            for across in cut_positions(low, high, size, space, margin):
-                for position in cut_positions(start, stop, size, space, margin):
-                    box = (Box(position, across, position + size, across + size) if along_x
-                           else Box(across, position, across + size, position + size))
-                    drawing.add(cut, box)
-        drawing.add(tech.LI, side)
-        drawing.add(tech.MET1, side)
-        via(drawing, "met1", "met3", side)
+        for metal in ("li1", "met1", "met2", "met3"):
+            drawing.add(tech.METAL[metal], side)
+
+    # cuts on one grid for the whole ring
+    # Every cut layer fills the ring across its whole width, so the tap next to
+    # the hole is never more than a contact pitch from a contact.
+    for cut, size, space, margin in CUTS.values():
+        for box in ring_cuts(outer, hole, size, space, margin):
+            drawing.add(cut, box)
     for number, side in enumerate(sides):
         drawing.pin(net, "met3", side, label=labels and number == 0)
     return outer

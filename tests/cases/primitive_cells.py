@@ -2,9 +2,12 @@
 
 The p9, m16 and c28 parameter sets each failed the kit's DRC or LVS before the
 library was mended (n ring around an nfet, wide double p ring, off-grid poly).
+The corner_ring cells failed the cut spacing at the ring's corners (ct.2, via.2,
+via2.2) before every side of a ring shared one grid of cuts.
 """
 
 import sys
+from functools import partial
 from pathlib import Path
 
 from remlay import Block, CapacitorArray, CurrentMirror, DifferentialPair, GuardRing, Mos, ResistorArray
@@ -54,13 +57,14 @@ def mirror_offgrid_length() -> CurrentMirror:
 
 
 def ringed_mos(name: str, mos: str, device: str, kind: str, rail: str, width: float = 4.0,
-               length: float = 0.5, rows: int = 1, ring_rail: str | None = None) -> Block:
+               length: float = 0.5, rows: int = 1, ring_rail: str | None = None,
+               ring_width_um: float = 0.5) -> Block:
     """One transistor in a single ring of `kind`, its body on `rail` and the ring on `ring_rail` (default `rail`)."""
     ring_rail = ring_rail or rail
     item = Mos(mos, device, width, length, 4, rows=rows, body=rail, guard=kind)
     block = Block(name, ["d", "g", "s", rail] + ([ring_rail] if ring_rail != rail else []))
     block.row([("m1", item, ["d", "g", "s", rail])])
-    block.guard(kind, False, ring_rail)
+    block.guard(kind, False, ring_rail, ring_width_um=ring_width_um)
     block.straps()
     return block
 
@@ -71,6 +75,24 @@ def ring_n_around_pfet() -> Block:
 
 def ring_p_around_nfet() -> Block:
     return ringed_mos("ring_p_around_nfet", "ring_p_nfet", "nfet_01v8", "p", "vss")
+
+
+# Each corner ring has the kind and width of a lone ring that failed at its
+# corners, and a finger width that gives the hole of the block the same fault:
+# kind, ring width (um), finger width (um) and the cut layer that failed.
+CORNER_RINGS = {
+    "corner_ring_p_2p5": ("p", 2.5, 4.25, "via"),
+    "corner_ring_p_2p84": ("p", 2.84, 4.0, "mcon"),
+    "corner_ring_p_2p0": ("p", 2.0, 4.13, "via2"),
+    "corner_ring_p_0p6": ("p", 0.6, 4.25, "via"),
+    "corner_ring_n_5p0": ("n", 5.0, 4.2, "mcon"),
+}
+
+
+def corner_ring(name: str) -> Block:
+    kind, ring_width, finger_width, _ = CORNER_RINGS[name]
+    device, rail = ("nfet_01v8", "vss") if kind == "p" else ("pfet_01v8", "vdd")
+    return ringed_mos(name, f"{name}_fet", device, kind, rail, finger_width, ring_width_um=ring_width)
 
 
 def thick_nfet_in_p_ring() -> Block:
@@ -165,6 +187,7 @@ CELLS = {
     "c28": mirror_offgrid_length,
     "ring_n_around_pfet": ring_n_around_pfet,
     "ring_p_around_nfet": ring_p_around_nfet,
+    **{name: partial(corner_ring, name) for name in CORNER_RINGS},
     "block_internal_net": cascode_internal_net,
     "ota_two_rows": five_transistor_ota,
     "pair": plain_pair,

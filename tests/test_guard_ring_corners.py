@@ -1,0 +1,131 @@
+"""Cut spacing across the corners of GuardRing, and the rings still closed and contacted."""
+
+import importlib.util
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from remlay import GuardRing, tech
+from remlay.checks import cut_spacing, guard_ring
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tests" / "cases"))
+import primitive_cells  # noqa: E402
+
+spec = importlib.util.spec_from_file_location("ring_corners", ROOT / "doc" / "studies" / "ring_corners.py")
+ring_corners = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(ring_corners)
+
+LAYERS = ("licon1", "mcon", "via", "via2")
+
+# lone rings that broke ct.2, via.2 or via2.2 at their corners
+LONE = [
+    ("p", 1.0, 2.5),
+    ("p", 5.0, 2.84),
+    ("p", 107.99, 2.0),
+    ("p", 39.05, 0.6),
+    ("n", 5.0, 5.0),
+]
+
+
+def spacing(path, cell):
+    result = cut_spacing.measure(path, cell, LAYERS)
+    assert all(result[name].cuts for name in LAYERS), [item.line() for item in result.values()]
+    return {name: result[name].close_pairs for name in LAYERS}
+
+
+@pytest.mark.parametrize("kind, hole, width", LONE)
+def test_lone_ring_keeps_cut_spacing_at_its_corners(tmp_path, kind, hole, width):
+    paths = GuardRing("g", kind, hole, hole, ring_width_um=width).write(tmp_path, "tests")
+    assert spacing(paths["gds"], "g") == dict.fromkeys(LAYERS, 0)
+
+
+@pytest.mark.parametrize("kind, hole, width", LONE)
+def test_lone_ring_stays_closed_contacted_and_covered(kind, hole, width):
+    case = ring_corners.Case(kind, False, round(width * 1000), round(hole * 1000), round(hole * 1000))
+    verdict = ring_corners.judge(case)
+    assert verdict.guard_passed, verdict.guard_reason
+    assert verdict.uncovered == ()
+
+
+@pytest.mark.parametrize("name", primitive_cells.CORNER_RINGS)
+def test_corner_ring_cell(tmp_path, name):
+    paths = primitive_cells.CELLS[name]().write(tmp_path, primitive_cells.GENERATOR)
+    assert spacing(paths["gds"], name) == dict.fromkeys(LAYERS, 0)
+    result = guard_ring.check(paths["gds"], name, 1)
+    assert result.passed, result.lines()
+
+
+def test_corner_ring_cells_match_their_lone_rings():
+    for name, (kind, width, _, layer) in primitive_cells.CORNER_RINGS.items():
+        ring = primitive_cells.CELLS[name]().rings[0][0]
+        assert (ring.kind, ring.ring_width_um, ring.double) == (kind, width, False), name
+        assert any((kind, width) == (lone_kind, lone_width) for lone_kind, _, lone_width in LONE)
+        assert layer in LAYERS
+
+
+def test_short_scan():
+    verdicts = ring_corners.run(ring_corners.sample(7, 12))
+    assert len(verdicts) == 12
+    assert {(verdict.case.kind, verdict.case.double) for verdict in verdicts} >= {("p", False), ("p", True), ("n", True)}
+    failed = [(verdict.case.label(), verdict.close, verdict.guard_reason, verdict.uncovered)
+              for verdict in verdicts if not verdict.passed]
+    assert failed == []
+
+
+def test_sample_is_seeded_and_in_bounds():
+    first, again = ring_corners.sample(7, 50), ring_corners.sample(7, 50)
+    assert first == again != ring_corners.sample(8, 50)
+    for case in first:
+        assert 500 <= case.width_nm <= 10000 and case.width_nm % 5 == 0
+        assert 1000 <= min(case.hole_width_nm, case.hole_height_nm)
+        assert max(case.hole_width_nm, case.hole_height_nm) <= 108000
+
+
+# the coverage figure of the study
+
+def tap_with_licons(path, gap):
+    """A tap strip 170 nm high with two licons `gap` apart; one pitch is 340 nm."""
+    layout = db.Layout()
+    layout.dbu = tech.DBU_UM
+    top = layout.create_cell(ring_corners.CELL)
+    second = 170 + gap
+    top.shapes(layout.layer(*tech.TAP.gds)).insert(db.Box(0, 0, second + 170 + 340, 170))
+    for x in (0, second):
+        top.shapes(layout.layer(*tech.LICON.gds)).insert(db.Box(x, 0, x + 170, 170))
+    layout.write(str(path))
+    return path
+
+
+@pytest.mark.parametrize("gap, covered", [(680, True), (690, False)])
+def test_coverage_at_and_past_two_pitches(tmp_path, gap, covered):
+    left = ring_corners.uncovered(tap_with_licons(tmp_path / "a.gds", gap))
+    assert ("licon1" not in left) == covered
+    assert {"mcon", "via", "via2"} <= set(left)
+
+
+def test_coverage_finds_a_side_without_via2(tmp_path):
+    paths = GuardRing(ring_corners.CELL, "p", 5.0, 5.0, ring_width_um=2.0).write(tmp_path, "tests")
+    assert ring_corners.uncovered(paths["gds"]) == ()
+    layout = db.Layout()
+    layout.read(str(paths["gds"]))
+    top = layout.cell(ring_corners.CELL)
+    shapes = top.shapes(layout.find_layer(*tech.VIA2.gds))
+    left_side = [shape for shape in shapes.each() if shape.bbox().right < 3000]
+    for shape in left_side:
+        shapes.erase(shape)
+    layout.write(str(tmp_path / "broken.gds"))
+    assert ring_corners.uncovered(tmp_path / "broken.gds") == ("via2",)
+
+
+def test_coverage_without_tap_or_cell_fails(tmp_path):
+    path = tap_with_licons(tmp_path / "a.gds", 680)
+    with pytest.raises(ValueError, match="no cell 'other'"):
+        ring_corners.uncovered(path, "other")
+    empty = db.Layout()
+    empty.create_cell(ring_corners.CELL)
+    empty.write(str(tmp_path / "empty.gds"))
+    with pytest.raises(ValueError, match="no tap"):
+        ring_corners.uncovered(tmp_path / "empty.gds")
