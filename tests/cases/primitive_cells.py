@@ -166,6 +166,7 @@ def plain_pfet() -> Mos:
 
 
 def lone_ring() -> GuardRing:
+    """Kept out of signoff/primitives.toml, since LVS has no device to compare in it."""
     return GuardRing("guard_ring", "p", 10.0, 10.0)
 
 
@@ -199,7 +200,6 @@ CELLS = {
     "mos_nfet_lvt": low_threshold_nfet_in_p_ring,
     "mos_pfet_lvt": low_threshold_pfet_in_n_ring,
     "pair_pfet_lvt": low_threshold_pfet_pair,
-    "guard_ring": lone_ring,
     "res_ratio": resistor_pair,
     "cap_ratio": capacitor_pair,
 }
