@@ -9,6 +9,8 @@ import pytest
 
 from remlay import GuardRing, tech
 from remlay.checks import cut_spacing, guard_ring
+from remlay.geometry import Box
+from remlay.primitives.guard_ring import ring_cuts
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tests" / "cases"))
@@ -82,6 +84,23 @@ def test_sample_is_seeded_and_in_bounds():
         assert 500 <= case.width_nm <= 10000 and case.width_nm % 5 == 0
         assert 1000 <= min(case.hole_width_nm, case.hole_height_nm)
         assert max(case.hole_width_nm, case.hole_height_nm) <= 108000
+
+
+# the grid, by hand
+
+def test_ring_grid_by_hand():
+    # licon (170 nm, 170 apart, 120 of tap) in a 500 nm ring around a 1000 nm hole: one column
+    # at 165 and 1665 nm, and (990 - 170) // 340 + 1 = 3 between, centred from 505 nm
+    cuts = ring_cuts(Box(0, 0, 2000, 2000), Box(500, 500, 1500, 1500), 170, 170, 120)
+    lower_left = {(box.x0, box.y0) for box in cuts}
+    positions = [165, 575, 915, 1255, 1665]
+    assert lower_left == {(x, y) for x in positions for y in positions if {x, y} & {165, 1665}}
+    assert len(cuts) == 16
+
+
+def test_ring_too_narrow_for_a_cut():
+    with pytest.raises(ValueError, match="widen the ring"):
+        ring_cuts(Box(0, 0, 1800, 1800), Box(400, 400, 1400, 1400), 170, 170, 120)
 
 
 # the coverage figure of the study
