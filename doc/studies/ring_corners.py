@@ -1,24 +1,16 @@
-"""Guard-ring corners: cut spacing, closure and contact of lone GuardRing cells over a seeded sample.
+"""Guard-ring corners: lone GuardRing cells over a seeded sample, for signoff's DRC and our own checks.
 
-Each ring of the sample is drawn by GuardRing, with a guard mark of its kind over its hole. We
-read its GDS back for three figures: pairs of cuts closer than their layer's spacing rule
-(remlay.checks.cut_spacing on licon1, mcon, via and via2), our guard-ring check on the mark, and
-the tap that lies further than one cut pitch from every cut of a layer. Kind, single or double,
-ring width (0.5 to 10 um) and hole width and height (1 to 108 um) are drawn uniformly on the
-5 nm grid.
+Each ring of the sample is drawn by GuardRing. Kind, single or double, ring width (0.5 to 10 um)
+and hole width and height (1 to 108 um) are drawn uniformly on the 5 nm grid. With --write the
+rings are written as cells ring_000 and on, with a configuration beside them, and signoff's DRC
+judges them:
 
-    OMP_NUM_THREADS=1 python3 doc/studies/ring_corners.py --seed 1 --count 300 -j 2
+    python3 doc/studies/ring_corners.py --seed 1 --count 100 --write /tmp/ring_scan
+    signoff run /tmp/ring_scan/rings.toml --only drc -j 4
 
-| Generator | Rings with close cuts | Close pairs | Guard check fails | Rings not covered | CPU time |
-|---|---|---|---|---|---|
-| commit 280f89e, each side centres its own cuts | 66 of 300 | 6269 | 0 | 0 | 927 s |
-| branch rings, one grid of cuts for the whole ring | 0 of 300 | 0 | 0 | 0 | 888 s |
-
-The first row ran this script and remlay/checks/cut_spacing.py copied into an export of commit
-280f89e (git archive), the second the working tree of the commit that adds this script. Of the
-66 rings, 7 were single p rings, 28 double p rings, 12 single n rings and 19 double n rings, and
-none was 0.5 um wide. tests/test_guard_ring_corners.py runs the first 12 rings of seed 7, of
-which 5 failed before the change.
+Without --write the script puts a guard mark of the ring's kind in each hole and reads the GDS
+back for our guard-ring check and for tap that lies further than one cut pitch from every cut of
+a layer. The figures of both runs are in the document Guard-ring corners.
 """
 
 import argparse
@@ -37,7 +29,7 @@ if str(ROOT) not in sys.path:
 import klayout.db as db  # noqa: E402
 
 from remlay import GuardRing, tech, views  # noqa: E402
-from remlay.checks import cut_spacing, guard_ring  # noqa: E402
+from remlay.checks import guard_ring  # noqa: E402
 
 # sample bounds, in 5 nm steps
 WIDTHS_NM = (500, 10000)
@@ -74,7 +66,6 @@ class Case:
 @dataclass(frozen=True)
 class Verdict:
     case: Case
-    close: dict  # layer name to pairs of cuts under the rule
     cuts: dict  # layer name to cuts drawn
     guard_passed: bool
     guard_reason: str
@@ -82,8 +73,7 @@ class Verdict:
 
     @property
     def passed(self) -> bool:
-        return (not any(self.close.values()) and all(self.cuts[name] for name in LAYERS)
-                and self.guard_passed and not self.uncovered)
+        return all(self.cuts[name] for name in LAYERS) and self.guard_passed and not self.uncovered
 
 
 def sample(seed: int, count: int) -> list[Case]:
@@ -127,14 +117,43 @@ def uncovered(path: Path, cell: str = CELL) -> tuple:
     return tuple(name for name in LAYERS if not (tap - region(layers[name]).sized(PITCH_NM[name])).is_empty())
 
 
+def cut_counts(path: Path, cell: str = CELL) -> dict:
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.cell(cell)
+    layers = {"licon1": tech.LICON, "mcon": tech.MCON, "via": tech.VIA1, "via2": tech.VIA2}
+    counts = {}
+    for name in LAYERS:
+        index = layout.find_layer(*layers[name].gds)
+        counts[name] = 0 if index is None else sum(1 for _ in top.begin_shapes_rec(index))
+    return counts
+
+
 def judge(case: Case) -> Verdict:
     with tempfile.TemporaryDirectory(prefix="ring_corners_") as folder:
         path = marked_gds(case, Path(folder))
-        spacing = cut_spacing.measure(path, CELL, LAYERS)
         guard = guard_ring.check(path, CELL, 1)
-        return Verdict(case, {name: spacing[name].close_pairs for name in LAYERS},
-                       {name: spacing[name].cuts for name in LAYERS}, guard.passed, guard.reason,
-                       uncovered(path))
+        return Verdict(case, cut_counts(path), guard.passed, guard.reason, uncovered(path))
+
+
+def write_cells(cases: list[Case], folder: Path) -> Path:
+    """Every ring of the sample as a cell of its own, and a configuration that names them."""
+    names = []
+    for number, case in enumerate(cases):
+        name = f"ring_{number:03d}"
+        ring = case.ring()
+        ring = GuardRing(name, ring.kind, ring.inner_width_um, ring.inner_height_um,
+                         ring_width_um=ring.ring_width_um, double=ring.double)
+        ring.write(folder, "doc.studies.ring_corners")
+        names.append(name)
+    config = folder / "rings.toml"
+    config.write_text("\n".join([
+        'kind = "analog"', 'kit = "sky130"', "[library]",
+        "cells = [" + ", ".join(f'"{name}"' for name in names) + "]",
+        f'layout = "{folder}/gds/{{cell}}.gds"', f'schematic = "{folder}/spice/{{cell}}.spice"',
+        f'lef = ["{folder}/lef/{{cell}}.lef"]', ""]))
+    (folder / "cases.txt").write_text("".join(f"{name} {case.label()}\n" for name, case in zip(names, cases)))
+    return config
 
 
 def run(cases: list[Case], jobs: int = 1) -> list[Verdict]:
@@ -149,26 +168,26 @@ def main(argv=None) -> int:
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--count", type=int, default=300)
     parser.add_argument("-j", "--jobs", type=int, default=1)
+    parser.add_argument("--write", metavar="FOLDER", help="write the rings and a configuration for signoff")
     args = parser.parse_args(argv)
 
-    verdicts = run(sample(args.seed, args.count), args.jobs)
+    cases = sample(args.seed, args.count)
+    if args.write:
+        config = write_cells(cases, Path(args.write).resolve())
+        print(f"{len(cases)} rings written; judge them with: signoff run {config} --only drc -j N")
+        return 0
+
+    verdicts = run(cases, args.jobs)
     for verdict in verdicts:
         if not verdict.passed:
-            close = ", ".join(f"{name} {pairs}" for name, pairs in verdict.close.items() if pairs) or "-"
             guard = "pass" if verdict.guard_passed else f"FAIL ({verdict.guard_reason})"
-            print(f"{verdict.case.label()}: close {close}; guard {guard}; "
+            empty = ", ".join(name for name, count in verdict.cuts.items() if not count) or "-"
+            print(f"{verdict.case.label()}: guard {guard}; no cuts {empty}; "
                   f"uncovered {', '.join(verdict.uncovered) or '-'}")
-
-    failing = [verdict for verdict in verdicts if any(verdict.close.values())]
-    print(f"seed {args.seed}, {len(verdicts)} rings: {len(failing)} with close cuts, "
-          f"{sum(sum(verdict.close.values()) for verdict in verdicts)} close pairs, "
+    print(f"seed {args.seed}, {len(verdicts)} rings: "
           f"{sum(not verdict.guard_passed for verdict in verdicts)} guard-check fails, "
-          f"{sum(bool(verdict.uncovered) for verdict in verdicts)} uncovered")
-    for kind in "pn":
-        for double in (False, True):
-            share = [verdict for verdict in failing if verdict.case.kind == kind and verdict.case.double == double]
-            print(f"  {kind} {'double' if double else 'single'}: {len(share)}")
-    print(f"  at 0.5 um: {sum(verdict.case.width_nm == 500 for verdict in failing)}")
+          f"{sum(bool(verdict.uncovered) for verdict in verdicts)} uncovered, "
+          f"{sum(not all(verdict.cuts.values()) for verdict in verdicts)} with a layer of no cuts")
     used = sum(resource.getrusage(who).ru_utime + resource.getrusage(who).ru_stime
                for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
     print(f"CPU time: {used:.1f} s")
