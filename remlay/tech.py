@@ -44,9 +44,10 @@ VIA3 = Layer("via3", (70, 44))
 MET4 = Layer("met4", (71, 20))
 # MiM capacitor dielectric, between a met3 bottom plate and the top plate
 CAPM = Layer("capm", (89, 44))
-# precision poly resistor: body marker and implant
+# precision poly resistors: body marker, and the implant of res_high_po or of res_xhigh_po
 POLY_RESISTOR = Layer("poly_resistor", (66, 13))
 RPM = Layer("rpm", (86, 20))
+URPM = Layer("urpm", (79, 20))
 # thick-oxide (5 V) devices: gate oxide marker and the n-tip implant of their nfets
 HVI = Layer("hvi", (75, 20))
 HVNTM = Layer("hvntm", (125, 20))
@@ -107,6 +108,8 @@ _RULES = [
     Rule("poly.9", 0.48, "magic", "poly resistor spacing to diffusion"),
     Rule("rpm.1a", 1.27, "klayout", "rpm width"),
     Rule("rpm.2", 0.84, "klayout", "rpm spacing"),
+    Rule("urpm.1a", 1.27, "klayout", "urpm width"),
+    Rule("urpm.2", 0.84, "klayout", "urpm spacing"),
     Rule("licon.1b + 2 * li.5", 0.35, "magic", "poly resistor contact head width"),
     Rule("licon.1c + li.5", 2.16, "magic", "poly resistor contact head beyond the resistor body"),
     # licon

@@ -1,4 +1,4 @@
-"""ResistorArray: matched res_high_po units on a common-centroid grid."""
+"""ResistorArray: matched res_high_po or res_xhigh_po units on a common-centroid grid."""
 
 from collections.abc import Sequence
 from dataclasses import dataclass
@@ -13,7 +13,10 @@ from remlay.primitives.centroid import SPARE, common_centroid
 from remlay.route import via
 
 WIDTHS = {0.35: "0p35", 0.69: "0p69", 1.41: "1p41", 2.85: "2p85", 5.73: "5p73"}
-# Magic checks the 0.35 um width of xhrpoly along the strip too, on the body less
+# Both devices differ only in the implant over the strip. Magic reads poly under
+# rpm as res_high_po (its xhrpoly) and under urpm as res_xhigh_po (uhrpoly).
+IMPLANTS = {"res_high_po": tech.RPM, "res_xhigh_po": tech.URPM}
+# Magic checks the 0.35 um width of the body along the strip too, on the body less
 # 80 nm at each end, so the shortest unit is 0.51 um.
 LENGTH = (0.51, 200.0)
 UNITS = (1, 500)
@@ -21,7 +24,7 @@ TOTAL_UNITS = 2000
 RESISTORS = 16
 ROWS = 64
 CONNECTIONS = ("series", "parallel")
-MODEL = "sky130_fd_pr__res_high_po_{}"
+MODEL = "sky130_fd_pr__{}_{}"
 
 # Magic reads the poly beyond the res marker as the contact head and counts
 # 80 nm of the marked body into it, so the poly head is 80 nm short of the rule.
@@ -46,7 +49,7 @@ TAP_END = tech.rule("licon.7")
 LI_END = tech.rule("li.5") + 10
 IMPLANT = tech.rule("psd.5a")
 
-# marker and nitride cut around the poly, as Magic grows them on output
+# implant and nitride cut around the poly, as Magic grows them on output
 RPM_ENCLOSURE = 200
 NPC_ENCLOSURE = 95
 
@@ -117,9 +120,10 @@ def pack(segments: list[tuple[int, int]]) -> list[int]:
 
 @dataclass(frozen=True)
 class ResistorArray(Primitive):
-    """Resistors of matched res_high_po units, placed on one common-centroid grid.
+    """Resistors of matched res_high_po or res_xhigh_po units, placed on one common-centroid grid.
 
-    Every unit is a straight poly strip of one width and length. The units of
+    Every unit is a straight poly strip of one width and length, and every unit
+    of an array is the same device. The units of
     each resistor are joined in series or in parallel, every row ends in dummy
     units and, with more than one row, a dummy row lies below and above the
     grid. Dummies have both ends and the substrate on body. A p-tap strip on
@@ -141,10 +145,13 @@ class ResistorArray(Primitive):
     dummies: dummy units at each end of every row, 1 to 4.
     columns: units per row, 0 (every unit in one row) up to the number of units,
         giving at most 64 rows.
+    device: "res_high_po" (about 325 ohm/sq, tc1 +0.51e-3/K at tt) or
+        "res_xhigh_po" (about 2000 ohm/sq, tc1 -2.47e-3/K at tt).
 
     Example: ResistorArray("ratio", 1.41, 8.0, (4, 4), columns=4) is two
     resistors of four 1.41 x 8.0 um units in series, about 8.5 kohm each, on two
-    rows of four between a dummy row below and one above.
+    rows of four between a dummy row below and one above. With
+    device="res_xhigh_po" the same units give about 50 kohm each.
     """
 
     name: str
@@ -156,6 +163,7 @@ class ResistorArray(Primitive):
     body: str = "vss"
     dummies: int = 1
     columns: int = 0
+    device: str = "res_high_po"
 
     NET_FIELDS = ("body",)
     SEQUENCE_FIELDS = {"units": "(4, 4)", "ends": "(('a0', 'b0'), ('a1', 'b1'))"}
@@ -164,6 +172,7 @@ class ResistorArray(Primitive):
         owner = "ResistorArray"
         self.coerce()
         self.check_names()
+        need_choice(owner, "device", self.device, tuple(IMPLANTS))
         need_choice(owner, "width_um", self.width_um, tuple(WIDTHS))
         need_number(owner, "length_um", self.length_um, *LENGTH, step=0.005)
         total = need_counts(owner, "units", self.units, RESISTORS, UNITS, TOTAL_UNITS, "resistor",
@@ -256,7 +265,7 @@ class ResistorArray(Primitive):
 
     def spice_lines(self) -> list[str]:
         # Magic names the upper end of a strip first
-        model = MODEL.format(WIDTHS[self.width_um])
+        model = MODEL.format(self.device, WIDTHS[self.width_um])
         length = views.format_um(nm(self.length_um))
         return [f"{unit.name} {unit.top} {unit.bottom} {self.body} {model} l={length}"
                 for unit in self.placement()]
@@ -358,10 +367,10 @@ class ResistorArray(Primitive):
         tracks.append((self.body, tap_strip(drawing, x0, x1, high)))
         whole = Box(x0, low - TAP, x1, high + TAP)
 
-        # implant, res marker and nitride cut over every strip
+        # implants and nitride cut over every strip
         poly = Box(0, 0, row_width, (rows - 1) * row_pitch + poly_length)
         drawing.add(tech.PSDM, whole.grow(IMPLANT))
-        drawing.add(tech.RPM, poly.grow(RPM_ENCLOSURE))
+        drawing.add(IMPLANTS[self.device], poly.grow(RPM_ENCLOSURE))
         drawing.add(tech.NPC, poly.grow(NPC_ENCLOSURE))
 
         # met3 stripes, the pins
