@@ -15,8 +15,14 @@ CG_UNITS = 25
 TRIM_STEP_UNITS = 2
 TRIM_BITS = 4
 
+# Rf1 is res_high_po in series with res_xhigh_po, whose negative tc cancels the
+# drift of the first. Each xhigh half is eight units in parallel on two rows, one
+# half on each side of the res_high_po units.
 RF1_WIDTH_UM = 2.85
-RF1_LENGTH_UM = 16.3  # 2000 ohm a unit at tt, four in parallel
+RF1_LENGTH_UM = 12.925  # 1616 ohm a unit at tt, four in parallel
+RF1_XHIGH_WIDTH_UM = 5.73
+RF1_XHIGH_LENGTH_UM = 1.0  # 385 ohm a unit at tt, eight in parallel a half
+RF1_XHIGH_UNITS = 8
 HIGH_OHM_WIDTH_UM = 0.35
 HIGH_OHM_LENGTH_UM = 45.0  # 45.7 kohm a unit at tt, 22 in series
 HIGH_OHM_UNITS = 22
@@ -32,7 +38,10 @@ def build() -> Block:
         plates=(("vn", "fb_p"), ("vn", "vss")) + tuple(("vn", segment) for segment in segments),
         dummy="vss")
     rf1 = ResistorArray(f"{NAME}_rf1", RF1_WIDTH_UM, RF1_LENGTH_UM, (4,), connection="parallel",
-                        ends=(("fb_n", "in"),), body="vss")
+                        ends=(("a", "b"),), body="vss")
+    rf1_xhigh = ResistorArray(f"{NAME}_rf1x", RF1_XHIGH_WIDTH_UM, RF1_XHIGH_LENGTH_UM, (RF1_XHIGH_UNITS,),
+                              connection="parallel", ends=(("a", "b"),), body="vss", columns=4,
+                              device="res_xhigh_po")
     # Rbias and the pull-downs of the open segments are one 1 Mohm string
     string = ResistorArray(f"{NAME}_1meg", HIGH_OHM_WIDTH_UM, HIGH_OHM_LENGTH_UM, (HIGH_OHM_UNITS,),
                            connection="series", ends=(("a", "b"),), body="vss")
@@ -47,7 +56,9 @@ def build() -> Block:
         row.append((f"rpd{bit}", string, [segment, "vss", "vss"]))
     row.append(("rbias", string, ["vcm", "vn", "vss"]))
     block.row(row)
-    block.row([("rf1", rf1, rf1.ports)])
+    block.row([("rf1x0", rf1_xhigh, ["fb_n", "n_rf1_0", "vss"]),
+               ("rf1", rf1, ["n_rf1_0", "n_rf1_1", "vss"]),
+               ("rf1x1", rf1_xhigh, ["n_rf1_1", "in", "vss"])])
     block.row([("caps", capacitors, capacitors.ports)])
     block.straps()
     return block

@@ -157,6 +157,12 @@ def capacitor_pair() -> CapacitorArray:
     return CapacitorArray("cap_ratio", 10.0, 10.0, (4, 4), plates=(("t0", "b0"), ("t1", "b1")))
 
 
+def xhigh_resistor_pair() -> ResistorArray:
+    """The same pair in res_xhigh_po, its units in parallel, about 3.0 kohm each."""
+    return ResistorArray("res_xhigh_pair", 1.41, 8.0, (4, 4), connection="parallel",
+                         device="res_xhigh_po")
+
+
 CELLS = {
     "case_pair_in_n_ring": pair_in_n_ring,
     "case_nfet_in_double_n_ring": nfet_in_double_n_ring,
@@ -179,6 +185,7 @@ CELLS = {
     "guard_ring": lone_ring,
     "res_ratio": resistor_pair,
     "cap_ratio": capacitor_pair,
+    "res_xhigh_pair": xhigh_resistor_pair,
 }
 
 
