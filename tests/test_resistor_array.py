@@ -2,6 +2,7 @@
 
 import re
 from collections import Counter
+from dataclasses import replace
 
 import klayout.db as kdb
 import numpy as np
@@ -17,7 +18,10 @@ BASE = dict(name="ra", width_um=1.41, length_um=8.0, units=(4, 4))
 MODELS = {0.35: "sky130_fd_pr__res_high_po_0p35", 0.69: "sky130_fd_pr__res_high_po_0p69",
           1.41: "sky130_fd_pr__res_high_po_1p41", 2.85: "sky130_fd_pr__res_high_po_2p85",
           5.73: "sky130_fd_pr__res_high_po_5p73"}
-LINE = re.compile(r"^(X\S+) (\S+) (\S+) (\S+) (sky130_fd_pr__res_high_po_\dp\d\d) l=(\S+)$")
+DEVICES = ("res_high_po", "res_xhigh_po")
+IMPLANT = {"res_high_po": tech.RPM, "res_xhigh_po": tech.URPM}
+IMPLANT_RULES = {"res_high_po": ("rpm.1a", "rpm.2"), "res_xhigh_po": ("urpm.1a", "urpm.2")}
+LINE = re.compile(r"^(X\S+) (\S+) (\S+) (\S+) (sky130_fd_pr__res_x?high_po_\dp\d\d) l=(\S+)$")
 
 
 def make(**changes):
@@ -77,6 +81,11 @@ BAD = [
     bad("dummies", 0), bad("dummies", 5), bad("dummies", 1.0), bad("dummies", True),
     bad("columns", -1), bad("columns", 9), bad("columns", 2.0), bad("columns", True), bad("columns", "2"),
     bad("columns", 1, "ResistorArray.columns = 1: allowed range is 0, or 2 to 65", units=(65,)),
+    bad("device", "res_xhigh", "ResistorArray.device = 'res_xhigh': allowed values are 'res_high_po', "
+                               "'res_xhigh_po'"),
+    bad("device", "res_generic_po"), bad("device", "RES_XHIGH_PO"), bad("device", ""), bad("device", None),
+    bad("device", ("res_xhigh_po",)),
+    bad("width_um", 1.40, device="res_xhigh_po"), bad("length_um", 0.505, device="res_xhigh_po"),
 ]
 
 
@@ -101,6 +110,9 @@ GOOD = [
     good("ends", (("r0_1", "b0"), ("a1", "b1")), connection="parallel"),
     good("body", "gnd"), good("dummies", 1), good("dummies", 4),
     good("columns", 0), good("columns", 8), good("columns", 1, units=(64,)),
+    good("device", "res_high_po"), good("device", "res_xhigh_po"),
+    *(good("width_um", width, device="res_xhigh_po") for width in MODELS),
+    good("length_um", 0.51, device="res_xhigh_po"), good("length_um", 200.0, device="res_xhigh_po"),
 ]
 
 
@@ -109,6 +121,12 @@ def test_good_field(changes):
     item = make(**changes)
     for field, value in changes.items():
         assert getattr(item, field) == value
+
+
+def test_device_defaults_to_res_high_po():
+    assert make().device == "res_high_po"
+    assert ResistorArray("ra", 1.41, 8.0, (4, 4), "series", (), "vss", 1, 0, "res_xhigh_po").device == "res_xhigh_po"
+    assert make(device=np.str_("res_xhigh_po")).device == "res_xhigh_po"
 
 
 def test_numpy_and_lists_are_stored_plain():
@@ -190,6 +208,54 @@ def test_model_per_width(width):
     assert "l=3.005" in make(width_um=width, units=(2,), length_um=3.005).build().spice
 
 
+@pytest.mark.parametrize("width", MODELS)
+def test_xhigh_model_per_width(width):
+    item = make(width_um=width, units=(2, 1), length_um=3.005, device="res_xhigh_po")
+    _, _, units = spice_of(item)
+    assert {unit[4] for unit in units} == {MODELS[width].replace("res_high_po", "res_xhigh_po")}
+    assert len(units) == 5 and {unit[5] for unit in units} == {3.005}
+    # the same nets as the res_high_po array of the same fields
+    assert [unit[:4] for unit in units] == [unit[:4] for unit in spice_of(replace(item, device="res_high_po"))[2]]
+
+
+# the kit's own names for the two devices: Magic's extraction widths and the GDS layers
+
+def magic_widths(device: str) -> dict[str, tuple[float, float]]:
+    """{subcircuit: (lowest, highest) width} from Magic's device lines for one device."""
+    text = tech.magic_tech().read_text()
+    found = re.findall(rf"device rsubcircuit (sky130_fd_pr__{device}_\dp\d\d)\s+\w+\s*\\\s*\n"
+                       r".*?w>([0-9.]+) w<([0-9.]+)", text)
+    return {name: (float(low), float(high)) for name, low, high in found}
+
+
+@pytest.mark.parametrize("device", DEVICES)
+def test_widths_are_the_kit_extraction_widths(device):
+    widths = magic_widths(device)
+    assert len(widths) == len(MODELS), widths
+    for width, model in MODELS.items():
+        low, high = widths[model.replace("res_high_po", device)]
+        assert low < width < high
+
+
+def test_implant_layers_are_the_kit_layers():
+    magic = tech.magic_tech().read_text()
+    deck = tech.klayout_deck().read_text()
+    for layer, magic_name in ((tech.RPM, "RPM"), (tech.URPM, "URPM")):
+        assert re.search(rf"(?m)^\s*calma {magic_name} {layer.gds[0]} {layer.gds[1]}$", magic), magic_name
+        assert re.search(rf"(?m)^{layer.name} = polygons\({layer.gds[0]}, {layer.gds[1]}\)$", deck), layer.name
+    # Magic reads a strip under urpm as the 2 kohm/sq device, and under rpm as the other
+    assert re.search(r"(?m)^\s*layer uhrpoly URPM$", magic)
+    assert re.search(r"(?m)^\s*layer xhrpoly RPM$", magic)
+
+
+def test_magic_widths_reader_fails_on_a_garbled_file(monkeypatch, tmp_path):
+    garbled = tmp_path / "nokit.tech"
+    garbled.write_text("device rsubcircuit sky130_fd_pr__res_xhigh_po_0p35 uhrpoly w=0.35\n")
+    monkeypatch.setattr(tech, "magic_tech", lambda: garbled)
+    with pytest.raises(AssertionError):
+        test_widths_are_the_kit_extraction_widths("res_xhigh_po")
+
+
 @pytest.mark.parametrize("units, columns, dummies, positions", [
     ((4, 4), 0, 1, 10),  # one row of 8, no dummy rows
     ((4, 4), 4, 1, (2 + 2) * (4 + 2)),  # two rows and two dummy rows of six
@@ -221,6 +287,10 @@ SAMPLES = {
                     columns=3),
     "snake": make(name="snake", width_um=0.35, length_um=10.0, units=(9,), ends=(("bias", "vss"),),
                   columns=4),
+    "xhigh": make(name="xhigh", width_um=5.73, length_um=1.0, units=(8,), connection="parallel", columns=4,
+                  device="res_xhigh_po"),
+    "xhigh_snake": make(name="xhigh_snake", width_um=0.35, length_um=0.51, units=(3, 2), columns=2,
+                        device="res_xhigh_po"),
 }
 
 
@@ -237,10 +307,14 @@ def boxes(region: kdb.Region) -> list[kdb.Box]:
 @pytest.mark.parametrize("name", SAMPLES)
 def test_layers(written, name):
     layers = written[name].layers()
-    drawn = {tech.POLY, tech.POLY_RESISTOR, tech.RPM, tech.PSDM, tech.NPC, tech.LICON, tech.LI,
+    implant = IMPLANT[SAMPLES[name].device]
+    other = next(layer for layer in IMPLANT.values() if layer != implant)
+    drawn = {tech.POLY, tech.POLY_RESISTOR, implant, tech.PSDM, tech.NPC, tech.LICON, tech.LI,
              tech.MCON, tech.MET1, tech.VIA1, tech.MET2, tech.VIA2, tech.MET3, tech.TAP}
     assert {layer.gds for layer in drawn} <= layers
-    for absent in (tech.MET4, tech.VIA3, tech.DIFF, tech.NSDM, tech.NWELL, tech.GUARD_MARK_P, tech.GUARD_MARK_N):
+    # Magic reads a strip under both implants as neither device
+    for absent in (other, tech.MET4, tech.VIA3, tech.DIFF, tech.NSDM, tech.NWELL, tech.GUARD_MARK_P,
+                   tech.GUARD_MARK_N):
         assert absent.gds not in layers, absent.name
 
 
@@ -331,14 +405,16 @@ def test_chains_stay_in_their_row(written, name, inner_stripes):
 
 @pytest.mark.parametrize("name", SAMPLES)
 def test_resistor_rules(written, name):
-    view = written[name]
+    view, device = written[name], SAMPLES[name].device
     poly, tap = view.region(tech.POLY.gds), view.region(tech.TAP.gds)
-    rpm, psdm, npc = (view.region(layer.gds) for layer in (tech.RPM, tech.PSDM, tech.NPC))
+    rpm, psdm, npc = (view.region(layer.gds) for layer in (IMPLANT[device], tech.PSDM, tech.NPC))
+    width_rule, space_rule = IMPLANT_RULES[device]
+    assert not rpm.is_empty()
     assert poly.space_check(tech.rule("poly.2")).is_empty()
     assert tap.separation_check(poly, tech.rule("poly.9")).is_empty()
     assert (tap & rpm).is_empty()
-    assert rpm.width_check(tech.rule("rpm.1a")).is_empty()
-    assert rpm.space_check(tech.rule("rpm.2")).is_empty()
+    assert rpm.width_check(tech.rule(width_rule)).is_empty()
+    assert rpm.space_check(tech.rule(space_rule)).is_empty()
     assert npc.space_check(tech.rule("npc.2")).is_empty()
     assert view.region(tech.LICON.gds).space_check(tech.rule("licon.2")).is_empty()
     for cover in (rpm, psdm, npc):
