@@ -113,8 +113,8 @@ def header(corner: Corner) -> str:
     return "\n".join(lines) + "\n"
 
 
-def deck_text(corner: Corner, deck: Path = DECK) -> str:
-    text = Path(deck).read_text()
+def deck_text(corner: Corner, deck: Path | None = None) -> str:
+    text = Path(deck or DECK).read_text()
     # the deck's own title gives way to the corner's
     return header(corner) + text.split("\n", 1)[1]
 
