@@ -671,8 +671,9 @@ An output directory can be given as the first argument, and the default is
 ResistorArray
 -------------
 
-``ResistorArray`` is a set of matched ``res_high_po`` resistors built from
-equal units. Each unit is a straight poly strip of ``width_um`` by
+``ResistorArray`` is a set of matched resistors built from equal units of one
+device, ``res_high_po`` (about 325 ohm/sq) or ``res_xhigh_po`` (about
+2000 ohm/sq). Each unit is a straight poly strip of ``width_um`` by
 ``length_um`` with a contact head at each end, and the units lie side by side
 as vertical strips on one grid. The grid is filled by
 ``common_centroid(units, columns)``, so every resistor with an even number of
@@ -758,8 +759,19 @@ holds no met4, so a ``Block`` can strap it at any height.
      - 0 to the number of units, at most 64 rows
      - 0
      - units per row of the grid, 0 for a single row
+   * - ``device``
+     -
+     - ``"res_high_po"``, ``"res_xhigh_po"``
+     - ``"res_high_po"``
+     - the kit device of every unit
 
 In series, no end net and not ``body`` may take the name of an inner node.
+The two devices are drawn alike and take the same widths and lengths. Only
+the implant over the strips differs, rpm (86/20) for ``res_high_po`` and urpm
+(79/20) for ``res_xhigh_po``, grown 0.2 um beyond the poly as Magic grows it.
+One array never holds both, because Magic reads a strip under both implants
+as neither device. A resistor made of both, such as the Rf1 of the PA feedback
+network, is two arrays joined in a ``Block``.
 
 How Magic reads the device
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -805,6 +817,15 @@ primitive is drawn to.
    * - Shortest unit
      - 0.51 um. Magic checks the 0.35 um width of the body (P+ poly.1a) along
        the strip too, and a 0.5 um unit fails it.
+   * - ``res_xhigh_po``
+     - The same strip under urpm (79/20) in place of rpm is Magic's
+       ``uhrpoly``, extracted as ``sky130_fd_pr__res_xhigh_po_1p41`` and so
+       on, with the same widths, the same ``l`` and the same terminal order.
+       Magic grows psdm over it as over ``res_high_po``, and the kit's KLayout
+       deck checks urpm with urpm.1a (1.27 um) and urpm.2 (0.84 um). The
+       primitive cell ``res_xhigh_pair`` of ``signoff/primitives.toml``
+       extracts as ``X0 b0 a0 vss sky130_fd_pr__res_xhigh_po_1p41 l=8``
+       (``signoff extract signoff/primitives.toml res_xhigh_pair``).
 
 The model files of the kit (``libs.ref/sky130_fd_pr/spice``) give each unit
 R(l) = rcon + rsheet l, with l in um. Their mismatch terms are
@@ -931,6 +952,54 @@ ohm (the formula in parentheses):
 At 1.4 V across the unit, where the end term vanishes, the same runs lie
 within 0.8 % of the formula, but for the 1 um unit of 5.73 um width (3.2 %
 high).
+
+In the combined library each ``res_xhigh_po`` subcircuit calls the scalable
+``sky130_fd_pr__res_xhigh_po``. Its body is 2000 ohm/sq over l - 0.0592 um
+and w - 0.056 um, and each of its two heads is 188.2/(w + 1.354) ohm. The same
+kind of operating point, 0.1 V across one unit at l = 1, 11 and 50 um
+(``ngspice -b doc/studies/xhigh_units.sp``, fitted with ``numpy.polyfit``),
+fits R(l) = a + b l to 0.4 ohm:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20
+
+   * - Width (um)
+     - a (ohm)
+     - b (ohm/um)
+     - R at 50 um (ohm)
+   * - 0.35
+     - -213.5
+     - 7375.95
+     - 368584
+   * - 0.69
+     - -3.6
+     - 3154.59
+     - 157726
+   * - 1.41
+     - 48.0
+     - 1477.12
+     - 73904
+   * - 2.85
+     - 46.8
+     - 715.82
+     - 35838
+   * - 5.73
+     - 32.1
+     - 352.49
+     - 17656
+
+The kit gives the ``res_xhigh_po`` body tc1 = -1.47e-3 - 5e-7 rsheet per K
+(-2.47e-3 at tt) and tc2 = 2.7e-6 from 25 C, and its heads tc1 = -4.3e-4 and
+tc2 = -1.3e-5. The body's resistance is an expression of its own voltages,
+and ngspice applies no model tc1 or tc2 to such a resistor, so in every
+simulation of this project the body stays flat over temperature and only the
+heads move. A 1000 ohm resistor with that model line and an expression of
+v() read 1000 ohm at 25 and 85 C in ngspice-45, against 851.8 ohm at 85 C as
+a plain value (``ngspice -b doc/studies/behavioural_tc.sp``). The kit's issue tracker holds the fault as "ngspice does not
+apply tc1, tc2 to resistors with equation for r" (google/skywater-pdk issue
+169, open). ``res_high_po`` is not affected, because its body is a plain
+model resistor.
 
 .. image:: primitives/resistor_array.png
    :alt: Layout of resistor_example, four units between two dummies on one row

@@ -12,7 +12,7 @@ so the netlist and the layout cannot disagree on a size.
 | `DifferentialPair` | two transistors with a common source, 2-D common centroid (ABBA/BAAB) or interdigitated, with dummy fingers and dummy rows |
 | `CurrentMirror` | a diode-connected reference and outputs in integer ratios, interleaved, with dummies |
 | `GuardRing` | a closed, contacted p-tap ring, or an n-tap ring in a ring of n well, single or double |
-| `ResistorArray` | `res_high_po` units of one of the kit's five widths, several resistors in common centroid, units in series or in parallel, dummy units on every edge |
+| `ResistorArray` | `res_high_po` or `res_xhigh_po` units of one of the kit's five widths, several resistors in common centroid, units in series or in parallel, dummy units on every edge |
 | `CapacitorArray` | `cap_mim_m3_1` units, several capacitors in common centroid inside a ring of dummy units, top plates on met4 and bottom plates on met3 |
 
 Transistor primitives are drawn as rows of fingers with the gates contacted at
