@@ -146,12 +146,13 @@ class ResistorArray(Primitive):
     columns: units per row, 0 (every unit in one row) up to the number of units,
         giving at most 64 rows.
     device: "res_high_po" (about 325 ohm/sq, tc1 +0.51e-3/K at tt) or
-        "res_xhigh_po" (about 2000 ohm/sq, tc1 -2.47e-3/K at tt).
+        "res_xhigh_po" (about 2000 ohm/sq, body tc1 -2.47e-3/K at tt, which
+        ngspice does not apply, so it simulates flat over temperature).
 
     Example: ResistorArray("ratio", 1.41, 8.0, (4, 4), columns=4) is two
     resistors of four 1.41 x 8.0 um units in series, about 8.5 kohm each, on two
     rows of four between a dummy row below and one above. With
-    device="res_xhigh_po" the same units give about 50 kohm each.
+    device="res_xhigh_po" the same units give about 47 kohm each.
     """
 
     name: str
