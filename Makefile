@@ -15,9 +15,11 @@ $(STAMP): pyproject.toml
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
 	@mkdir -p $(BUILD) && touch $@
 
+# The cell script runs as a file, so without PYTHONPATH it would import the
+# installed remlay, which may belong to another checkout.
 views: $(STAMP)
 	$(PYTHON) -m blocks.build $(BUILD)
-	$(PYTHON) tests/cases/primitive_cells.py $(BUILD)/primitives
+	PYTHONPATH=$(CURDIR) $(PYTHON) tests/cases/primitive_cells.py $(BUILD)/primitives
 
 # refresh the committed SPICE and LEF views from a build
 committed-views: views
