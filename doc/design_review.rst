@@ -227,9 +227,11 @@ sections Sizing and Trim) turned up three cases in the plan's numbers.
        drawn.
      - moves the nearest code
      - The bench puts the budget's 25 pF on ``vn`` as the parameter ``cin``.
-       Two codes of margin cover about 13 pF either way.
-     - ``feedback`` bench, to be run again with the measured A0 capacitance in
-       step 3.
+       Two codes of margin cover about 13 pF either way. Since the A0 sizing
+       study the rows run at 16.9 and 21.8 pF instead (section Repairs after
+       the third review).
+     - ``feedback`` bench at both values, until the 9000 um array is
+       extracted in step 3.
 
 Primitive library
 -----------------
@@ -278,10 +280,12 @@ the primitive cells) turned up these cases.
        ``capacitor_ratio_sigma``, and the wiring tests of
        ``test_capacitor_array.py``.
    * - A cell that is only a guard ring has no device, and LVS stops on it.
-     - one cell without LVS
-     - None in the design. The pending row starts with 'tool:', and our
-       guard-ring check stands in.
-     - ``test_guard_ring_cell.py``.
+     - was: one cell without LVS
+     - The lone ring left the primitives configuration, because a ring alone
+       holds nothing for LVS to compare, and its 'tool:' row went (section
+       Repairs after the third review).
+     - ``test_guard_ring_cell.py``, and ``GuardRing`` signed off around
+       devices.
 
 Shaper OTA, first iteration
 ---------------------------
@@ -437,6 +441,167 @@ turned up these cases for the preamplifier schematic.
      - none with 1/9
      - None. The PA always runs with the reference feedback.
      - A1 output stage, section Figures.
+
+Repairs after the third review
+------------------------------
+
+The third review (findings 24 to 32 of the design review of the plan) left
+faults in the OTA, the feedback trim, the guard rings and the library. Their
+repair, and the crossing runs that came with it, turned up or closed these
+cases. The figures are from the runs named in Shaper OTA, PA feedback
+network, A0 input array bench and Guard-ring corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 34 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The shaper OTA stays high at ss, 0 C and 1.71 V. Released from vdd,
+       stage 1 settles 458 mV above vdd/2, because the common-mode pair
+       still feeds the loads about what the keepers give while the input
+       pair is off (finding 25).
+     - was: blocks stage 1
+     - A tail clamp, two 8 x 8 um ``pfet_01v8_lvt`` at L 0.5 um from the
+       tail to the stage-1 outputs with their gates at 5/8 of vdd from a
+       divider of their own. It settles at -14.5 mV, and the stage has one
+       resting point at every corner and crossing. It costs 0.2 % of ENI
+       and 2 MHz of loaded GBW at ss_hot.
+     - Rows ``shaper_ota_recovery_level`` and
+       ``shaper_ota_recovery_level_ss_cold`` (run at 0 C in CI), met on the
+       schematic.
+   * - The corners could not count as closed, since no bench had run at the
+       crossings of the operating range.
+     - corners not closed
+     - ``signoff/crossings.toml`` adds ss at 0 C and 1.71 V, ff at 85 C and
+       1.71 V, and the two passive crossings. The OTA's recovery, start-up
+       and loop benches, ``a0`` and ``feedback`` ran there once.
+     - Shaper OTA, A0 input array bench and PA feedback network, their
+       sections on the crossings.
+   * - At ss, 0 C and 1.71 V the ``a0`` search printed nothing: both start
+       points lie above the crossing, and the first secant step leaped to
+       -0.02 V.
+     - no figure at a crossing
+     - The start points move down by 0.2 V while the held current is
+       negative at the lower one. The crossing is found at 0.884 V with the
+       tail at 0.198 V.
+     - ``test_crossing_found_at_the_cold_slow_crossing`` and
+       ``test_start_moves_just_past_the_limit``.
+   * - With the drawn A0 (about 19 pF on ``vn``) the nearest rtrim code at
+       ss_hot is 14, one code from the end (finding 28).
+     - was: blocks feedback_trim_margin
+     - The rows run at 16.9 and 21.8 pF, the A0 sizing study's value at
+       ss_hot and its ff_cold value with 3.8 pF of estimated wiring. With
+       the search at 27 C the present Cg leaves two codes at ss_hot and
+       three at ff_cold.
+     - Row ``feedback_trim_margin`` at both values of ``cin``.
+   * - Every trim search ran at the corner's own temperature, so a part
+       trimmed warm never showed its drift (finding 12), here for rtrim.
+     - was: hides drift
+     - The feedback bench searches at 27 C and 1.8 V and holds the code at
+       the corner. The ttrim part is still open.
+     - ``test_search_at_27c_then_held_at_the_corner`` and
+       ``test_search_at_nominal_supply_then_held_at_the_corner_supply``.
+   * - Searched at 27 C, the trimmed Rin at ss_hot reads 51.56 ohm (row
+       48.5 to 51.5), because the ``res_high_po`` Rf1 is 3.2 % higher at
+       85 C. No Cg with four bits can absorb that.
+     - was: feedback_trimmed_rin
+     - Rf1 takes 19 % of its value in ``res_xhigh_po``, whose negative tc
+       cancels the drift: -40 ppm/K by the kit's coefficients against
+       +478. The rows read 48.72 to 51.25 ohm at the Cin ends.
+     - Rows ``feedback_trimmed_rin``, ``feedback_trim_margin`` and
+       ``feedback_trim_linearity``.
+   * - ngspice applies no tc to a resistor whose value is an expression of
+       its voltages, as the kit writes the ``res_xhigh_po`` body. The
+       simulated Rf1 still rises 2.3 % at 85 C, and between the Cin ends the
+       trimmed Rin reaches 51.86 ohm at ss_hot.
+     - own row between its judged points
+     - None within the project. Rf1 is sized to the kit's coefficients,
+       which give about 50.65 ohm there.
+     - ``doc/studies/behavioural_tc.sp``,
+       ``test_hand_rf1_with_a_flat_body_matches_ngspice``, and the pending
+       case ``xhigh_body_tc``.
+   * - ngspice reads a garbled ``.temp`` line as 27 C with only a warning.
+     - a hand run can mislead
+     - None. signoff writes the line.
+     - Listed miss ``test_a_garbled_temperature_prints_no_figure``.
+   * - The noise record said the OTA's noise is mostly flicker. Device by
+       device at ss_hot, about three quarters is thermal, and the bench's
+       ideal R1 and R2 did not follow the resistor corner (finding 26).
+     - was: wrong record
+     - ``ota_noise`` prints the ENI by device group, thermal and flicker,
+       with R1 and R2 of ``res_high_po``. The parts add to the bench's own
+       figure, and a run with noiseless R1 and R2 gives the OTA's share
+       within 0.2 %.
+     - ``tests/test_ota_noise_parts.py``; row ``shaper_ota_eni``, still
+       open at 74.2 nA.
+   * - The OTA bench tests held the stage-1 noise to 68 nA, a limit of the
+       first schematic, while the row holds 40 nA.
+     - was: untested limit
+     - The stand-in tests hold 40 nA, 1 % inside and 1 % past.
+     - ``test_eni_either_side_of_the_row``.
+   * - Each side of a guard ring centred its own cuts, so at a corner the
+       cuts of two sides came 0.15 to 0.195 um apart (ct.2, via.2,
+       via2.2) for about a fifth of the ring sizes.
+     - was: blocks drc
+     - The cuts of each layer lie on one grid for the whole ring, and the
+       one-direction enclosures apply on every side.
+     - The five ``corner_ring_*`` cells of the primitives configuration, the
+       grid tests of ``tests/test_guard_ring_corners.py``, and signoff's DRC
+       on 100 sampled rings (Guard-ring corners).
+   * - The lone ring cell carried a 'tool:' row, but it holds no device for
+       LVS to compare (finding 32).
+     - was: wrong 'tool:' row
+     - The cell left the primitives configuration, and the row went.
+     - ``signoff run signoff/primitives.toml`` ending SIGNOFF PASS;
+       ``test_guard_ring_cell.py`` still checks the lone ring.
+   * - numpy floats such as ``np.float32(2.3)`` failed the grid and minimum
+       checks by their exact binary value.
+     - was: refuses valid input
+     - A numpy float is read as the decimal it prints as.
+     - ``test_numpy_floats_on_the_grid`` and
+       ``test_numpy_floats_off_the_grid_or_short_are_refused``.
+   * - Range messages named limits that were not applied (``Mos`` finger
+       width 1.0 against 1.1 um, a mirror of 33 outputs, resistor columns).
+     - was: misleading errors
+     - Each message gives the range applied, and a mirror takes 32 outputs
+       at most.
+     - ``tests/test_limits.py``.
+   * - A ``CapacitorArray`` in a ring on a net that is not its port was told
+       to take a taller strap band, which it had no field for.
+     - was: no way out
+     - ``CapacitorArray.spare_straps``, and the error gives the number.
+     - ``test_ring_net_beside_the_array_follows_the_advice``.
+   * - The primitives page called four primitives public and a ring net
+       that is not a port an error, while the code took internal ring nets.
+     - was: doc and code disagree
+     - A ring net must be a port, and the page names every public name.
+     - ``test_internal_ring_net_is_refused`` and
+       ``test_opening_names_every_public_name``.
+   * - ``help(Block)`` listed internal state as arguments, and the strap
+       band and pin boxes were in nm.
+     - was: confusing API
+     - Private state, ``strap_band_um`` and ``Pin.box_um``. ``Views`` and
+       ``Pin`` are importable from ``remlay``.
+     - ``test_block_signature_is_what_a_user_passes`` and
+       ``test_views_are_in_um``.
+   * - The README did not say how to check guard rings on a cell of one's
+       own, or how to sign it off.
+     - was: users cannot check their cells
+     - A README section with the command and a seven-line configuration.
+     - ``tests/test_readme.py``.
+   * - A failed ``straps()`` or ``guard()`` left met3 spines drawn.
+     - was: possible wrong view
+     - Spines are drawn once the call can no longer fail.
+     - ``test_failed_straps_draw_no_spine`` and
+       ``test_failed_guard_draws_no_spine``.
+   * - ``make views`` ran the primitive cell script as a file, which
+       imports the installed remlay, possibly another checkout's.
+     - was: wrong committed views possible
+     - The Makefile sets ``PYTHONPATH`` to the checkout.
+     - None; found while several checkouts shared one interpreter.
 
 Input clamp, second study
 -------------------------
