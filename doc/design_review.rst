@@ -603,6 +603,46 @@ network, A0 input array bench and Guard-ring corners.
      - The Makefile sets ``PYTHONPATH`` to the checkout.
      - None; found while several checkouts shared one interpreter.
 
+Review of the changed Rf1 and the tail clamp
+--------------------------------------------
+
+Rf1 with ``res_xhigh_po`` and the OTA's tail clamp change the plan, so a
+reviewer who had only the specification, the plan and the notes on the
+change worked cases through them with the kit's models, on an OTA rebuilt
+from its device table. It reproduced the drift table of Rf1 and the clamp's
+resting points within 15 to 60 mV, on the safe side. The voltage and
+substrate coefficients of the new Rf1, its 48 fF to the substrate, the clamp
+in normal operation (1.24 uA at most), full-scale steps, a PA overload into
+stage 1, start-up with slow and late supplies, and a search for new resting
+points at five more conditions showed no fault. Three findings remain.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 34 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - ngspice makes the ``res_xhigh_po`` body a behavioural source, which
+       is noiseless, so the benches take 16 % of Rf1's thermal noise power
+       off, about 0.7 nA of the channel's ENI at ss_hot.
+     - ENI read low
+     - None yet. The ENI benches come in step 5, and the budget keeps the
+       full 4kT/R of Rf1.
+     - Pending case ``xhigh_body_tc``.
+   * - At ss, 0 C and 1.71 V the clamp passes only about a quarter of the
+       tail current, because the tail mirror runs out of headroom. The notes
+       said it passes the tail current as the pair would.
+     - was: wrong statement
+     - Shaper OTA, section The high state, gives the figures.
+     - Row ``shaper_ota_recovery_level_ss_cold``.
+   * - The cold crossing ran with iref at 9 uA only, while the clamp's
+       escape is narrowest with iref at 11 uA.
+     - was: coverage gap
+     - The row runs at both: -14.5 and -23.1 mV.
+     - Row ``shaper_ota_recovery_level_ss_cold``, in CI.
+
 Input clamp, second study
 -------------------------
 

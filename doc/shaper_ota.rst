@@ -70,7 +70,15 @@ both gates at ``n_vclamp``, 5/8 of vdd from a divider of its own. When the
 inputs rise above about 5/8 of vdd, the tail current flows through the
 clamp into the stage-1 outputs as it would through the pair. The output
 pfets then turn off and the outputs come down at any input level, so the
-common-mode loop alone sets the level. In normal operation the clamp gate
+common-mode loop alone sets the level. At ss, 0 C and 1.71 V the clamp
+passes only part of the tail current, because the tail mirror runs out of
+headroom and ``n_tail`` stops about 15 mV below vdd. The review of the
+changed plan rebuilt the OTA from the device table below and found the
+clamp carrying 98 of 353 uA there with iref at 9 uA, and 102 of 428 uA with
+iref at 11 uA. That still removes the high state, but the escape is
+narrowest there, so the row at that corner runs with iref at both ends of
+its range (-14.5 and -23.1 mV from ``signoff sim signoff/channel_hg50.toml
+ota_recovery --schematic -j 2``). In normal operation the clamp gate
 sits 0.2 V above the inputs, and the clamp carries 0.59 uA a side at tt
 (0.3 % of a pair side).
 
@@ -150,7 +158,7 @@ and the input noise at 1 MHz from 8.728 to 8.763 nV/rtHz (0.4 %).
 
 The bench ``ota_recovery`` starts stage 1 from the high state at every
 corner, and the row ``shaper_ota_recovery_level_ss_cold`` holds it at ss,
-0 C and 1.71 V.
+0 C and 1.71 V with iref at 9 and 11 uA.
 
 Pins
 ----
