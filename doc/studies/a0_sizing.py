@@ -15,6 +15,9 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from rst_tables import table  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[2]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
@@ -397,14 +400,6 @@ def tail_fingers(size: Size) -> int:
 def grid() -> list[Size]:
     return [Size(width, current, length) for length in LENGTHS_UM for width in WIDTHS_UM
             for current in CURRENTS_MA]
-
-
-def table(header: list[str], rows: list[list[str]]) -> str:
-    widths = [max(len(cell) for cell in column) for column in zip(header, *rows)]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(cell.ljust(width) for cell, width in zip(header, widths)), rule]
-    lines += ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)) for row in rows]
-    return "\n".join([*lines, rule])
 
 
 def provenance(flags: str = "") -> str:

@@ -10,6 +10,9 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from rst_tables import table  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
@@ -397,14 +400,6 @@ def clamp_figures(folder: Path) -> dict[str, float]:
         figures[f"{tag}_in"] = max(row[2] for row in values)
         figures[f"{tag}_thin"] = max(max(row[2:12]) for row in values)
     return figures
-
-
-def table(header_row, rows) -> str:
-    widths = [max(len(cell) for cell in column) for column in zip(header_row, *rows)]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(cell.ljust(width) for cell, width in zip(header_row, widths)), rule]
-    lines += ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)) for row in rows]
-    return "\n".join([*lines, rule])
 
 
 NULLING_SWEEP_UM = (0.51, 1.0, 1.5, 2.0, 3.0)

@@ -13,6 +13,9 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from rst_tables import table  # noqa: E402
+
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 LIMITS = ROOT / "signoff" / "channel_hg50.limits.toml"
@@ -367,14 +370,6 @@ def string_current(volts: float, celsius: float, kit: dict, area: float = 1000, 
 
 
 # printing
-
-def table(header: list[str], rows: list[list[str]]) -> str:
-    widths = [max(len(cell) for cell in column) for column in zip(header, *rows)]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(cell.ljust(width) for cell, width in zip(header, widths)), rule]
-    lines += ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)) for row in rows]
-    return "\n".join([*lines, rule])
-
 
 def micro(amps: float) -> str:
     return f"{amps * 1e6:.4g}"

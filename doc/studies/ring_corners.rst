@@ -13,16 +13,18 @@ of the left and right sides run on through the top and bottom sides, and the
 rows of the top and bottom sides run on through the left and right sides,
 so two cuts always differ by a full pitch in x or in y. A cut in a corner has
 the ring's outer edge on two sides, so the one-direction enclosure of each
-via applies on every side. Some widths lose a via row by it: a 0.6 um ring
-around a 39.05 um hole has 492 vias instead of 988.
+via applies on every side. Some widths lose a via row by it. A 0.6 um ring
+around a 39.05 um hole has 492 vias instead of 988 (counted in the GDS that
+``GuardRing`` writes at commits 9427492 and 280f89e).
 
 Cases
 -----
 
 Five lone rings that failed the deck, and the same rings around a
 transistor of their kind, which are signed off as the ``corner_ring_*``
-cells of the primitives configuration. The counts are signoff's DRC on the
-lone rings in scratch configurations, before and after the change.
+cells of the primitives configuration. The counts are signoff's DRC
+(``signoff run CONFIG --only drc -j 2``) on the lone rings in scratch
+configurations, drawn at commit 280f89e and at commit 9427492.
 
 .. list-table::
    :header-rows: 1

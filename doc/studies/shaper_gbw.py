@@ -10,6 +10,9 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from rst_tables import table  # noqa: E402
+
 DECK = Path(__file__).with_suffix(".sp")
 CORNERS = {"ss_hot": 1.31, "tt": 1.0, "ff_cold": 0.75}
 TARGET_NS = 38.0
@@ -131,14 +134,6 @@ def code_text(code) -> str:
     if code is None:
         return "outside"
     return f"{code:.1f}"
-
-
-def table(header: list[str], rows: list[list[str]]) -> str:
-    widths = [max(len(cell) for cell in column) for column in zip(header, *rows)]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(cell.ljust(width) for cell, width in zip(header, widths)), rule]
-    lines += ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)) for row in rows]
-    return "\n".join([*lines, rule])
 
 
 def checks() -> None:
