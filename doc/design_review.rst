@@ -403,6 +403,11 @@ turned up or closed these cases.
      - Not done yet. The OTA's input noise fell from 12.8 to 8.7 nV/rtHz at
        1 MHz (ss_hot); R1 and R2 must come down in the shaper stages.
      - Row ``shaper_ota_eni``, open at 72.0 nA.
+   * - Loaded figures did not name the 200 ohm in series, without which the
+       ff_cold margin fails the 60 degree row.
+     - was: wrong statement
+     - Shaper OTA, sections Pins and Figures, and the pending rows name them.
+     - Benches ``ota_loop`` and ``ota_ac``.
 
 Preamplifier studies
 --------------------

@@ -171,7 +171,10 @@ Pins
    * - ``inp``, ``inn``
      - inputs; ``outp`` rises with ``inp``
    * - ``outp``, ``outn``
-     - outputs, common mode vdd/2
+     - outputs, common mode vdd/2. The shaper drives its pins through
+       200 ohm of ``res_high_po`` in each output. With the pad load directly
+       on the outputs, the stage-2 differential margin fails the 60 degree
+       row at ff_cold.
    * - ``sense_p``, ``sense_n``
      - common-mode sense inputs; the shaper ties them to ``outp`` and
        ``outn``, and the loop testbench ties them to the far side of its
@@ -322,7 +325,7 @@ and the noise bench with R1 and R2 of ``res_high_po``).
      - 69.1
      - 74.9
      - 62.8
-   * - the same with the output load
+   * - the same with 200 ohm and the pad load
      - 60 deg or more
      - 86.0
      - 90.1
@@ -332,12 +335,12 @@ and the noise bench with R1 and R2 of ``res_high_po``).
      - 71.9
      - 74.5
      - 69.1
-   * - the same with the output load
+   * - the same with 200 ohm and the pad load
      - 45 deg or more
      - 58.0
      - 60.3
      - 54.7
-   * - GBW with the output load
+   * - GBW with 200 ohm and the pad load
      - 300 MHz at tt, 250 at ss_hot
      - 333
      - 254.6
@@ -400,11 +403,11 @@ GBW was 335 and 256.7 MHz, the current 2.87 and 3.19 mA, and the worst
 offset -2.30 mV. The ENI row also moved because the noise bench changed
 (section Noise).
 
-The common-mode crossover is 53 MHz at tt (41 MHz with the load), and the
-common-mode gain margin is 7.2 dB or more. The offset samples have a sigma of
-1.27 mV. The schematic now writes the finger count as ``mult``, so each
-device's fingers share one draw with the spread of their mean (Primitive
-mismatch study, section How signoff runs mismatch).
+The common-mode crossover is 53 MHz at tt (41 MHz with 200 ohm and the pad
+load), and the common-mode gain margin is 7.2 dB or more. The offset samples
+have a sigma of 1.27 mV. The schematic now writes the finger count as
+``mult``, so each device's fingers share one draw with the spread of their
+mean (Primitive mismatch study, section How signoff runs mismatch).
 
 Cross-checks
 ------------
@@ -509,7 +512,7 @@ The column before the clamp is the same command on the netlist of commit
      - 62.4
      - 62.1
      - 75.9
-   * - the same with the output load (deg)
+   * - the same with 200 ohm and the pad load (deg)
      - 60
      - 90.0
      - 82.3
@@ -521,7 +524,7 @@ The column before the clamp is the same command on the netlist of commit
      - 69.0
      - 68.2
      - 74.8
-   * - the same with the output load (deg)
+   * - the same with 200 ohm and the pad load (deg)
      - 45
      - 63.4
      - 53.5
